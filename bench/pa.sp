@@ -1,0 +1,87 @@
+Louvra steady-state power, efficiency and harmonics
+.include schematic/louvra.spice
+
+.param f0=915e6
+.param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
+.param tstop=120n
+
+* host supplies: source resistance, bond wire and the chip's own decoupling
+VDVDD DVDD_SRC 0 {vdd}
+RDVDD DVDD_SRC DVDD_BUS 0.5
+LDVDD DVDD_BUS DVDD_DEC 1n
+CDVDD DVDD_DEC 0 200p
+VIDVDD DVDD_DEC DVDD 0
+VVPA VPA_SRC 0 {vpa}
+RVPA VPA_SRC VPA_BUS 0.3
+LVPA VPA_BUS VPA_DEC 1n
+CVPA VPA_DEC 0 1n
+VIVPA VPA_DEC VPA 0
+
+* 50 ohm generator and load
+VRF EMF 0 SIN(0 {vin_peak} {f0})
+RRF EMF RFIN 50
+RLOAD RFOUT 0 50
+
+VEN EN 0 {vdd}
+VP0 PSET0 0 {vdd}
+VP1 PSET1 0 {vdd}
+
+XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
+
+.control
+let period = 1/915e6
+let t2 = 120n
+let t1 = t2 - 16*period
+tran 1p 120n $&t1 5p
+if length(time) < 100
+  echo "pa: transient did not complete"
+  quit 1
+end
+
+* Fourier integrals over the 16 cycles
+let w0 = 2*pi*915e6
+let vc1 = v(rfout)*cos(w0*time)
+let vs1 = v(rfout)*sin(w0*time)
+let vc2 = v(rfout)*cos(2*w0*time)
+let vs2 = v(rfout)*sin(2*w0*time)
+let vc3 = v(rfout)*cos(3*w0*time)
+let vs3 = v(rfout)*sin(3*w0*time)
+let pvpa = v(vpa)*i(vivpa)
+let pdvdd = v(dvdd)*i(vidvdd)
+meas tran c1 integ vc1 from=$&t1 to=$&t2
+meas tran s1 integ vs1 from=$&t1 to=$&t2
+meas tran c2 integ vc2 from=$&t1 to=$&t2
+meas tran s2 integ vs2 from=$&t1 to=$&t2
+meas tran c3 integ vc3 from=$&t1 to=$&t2
+meas tran s3 integ vs3 from=$&t1 to=$&t2
+meas tran evpa integ pvpa from=$&t1 to=$&t2
+meas tran edvdd integ pdvdd from=$&t1 to=$&t2
+meas tran dmin min v(xdut.drain) from=$&t1 to=$&t2
+meas tran drain_max_v max v(xdut.drain) from=$&t1 to=$&t2
+
+let window = t2 - t1
+let a1 = (c1^2 + s1^2)*(2/window)^2
+let a2 = (c2^2 + s2^2)*(2/window)^2
+let a3 = (c3^2 + s3^2)*(2/window)^2
+let pout = a1/(2*50)
+let pvpa_avg = evpa/window
+let pdvdd_avg = edvdd/window
+let pout_dbm = 10*log10(pout/1m)
+let drain_eff_pct = 100*pout/pvpa_avg
+let total_eff_pct = 100*pout/(pvpa_avg + pdvdd_avg)
+let supply_mw = 1000*(pvpa_avg + pdvdd_avg)
+let h2_dbc = 10*log10(a2/a1)
+let h3_dbc = 10*log10(a3/a1)
+let drain_min_v = dmin
+
+* rising crossings of the main drive against the generator
+let hi_drv = v(xdut.drvm) gt 0.5*v(dvdd)
+let hi_rf = v(rfin) gt 0
+let n = length(time)
+let rise_drv = hi_drv[1,n-1]*(1 - hi_drv[0,n-2])
+let rise_rf = hi_rf[1,n-1]*(1 - hi_rf[0,n-2])
+let cycle_slips = mean(rise_drv)*(n-1) - mean(rise_rf)*(n-1)
+
+print pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v
+.endc
+.end

@@ -1,0 +1,28 @@
+* louvra_network: choke, series tank with the excess reactance, L-section with a 2f0 trap
+
+* Inductors are lumped models of Q 20 at 915 MHz. The choke carries the DC current, so its
+* loss is a parallel resistance. Each capacitor is cap_mim_m3_1.
+.subckt louvra_network DRAIN RFOUT VPA VSS
+* choke, 100 nH, parallel loss 20 w L
+LCH VPA DRAIN 100n
+RCH VPA DRAIN 11.5k
+
+* series tank: C0 gives 1.2 times R of reactance, L0 adds the excess reactance of the chart's load
+* C0 carries VPA and about 3.5 V of carrier at VPA 2.4 V, more than one MIM's 5 V. Two MIMs in
+* series halve the carrier, so each stays under 5 V however the DC divides between them. DC
+* sharing resistors would draw VPA current with EN low, so there are none.
+XC0A DRAIN TANK sky130_fd_pr__cap_mim_m3_1 w=32.7 l=32.7
+XC0B TANK SER sky130_fd_pr__cap_mim_m3_1 w=32.7 l=32.7
+* L0, 42.6 nH, series loss w L / 20
+L0 SER L0R 42.6n
+R0 L0R MATCH 12.3
+
+* L-section from 50 ohm to about 135 ohm
+* shunt arm: Ct with Lt, series resonant at 2f0, about 1.6 pF at f0
+XCT MATCH TRAP sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+LT TRAP LTR 6.33n
+RT LTR VSS 1.82
+* series arm toward RFOUT
+LM MATCH LMR 10.7n
+RM LMR RFOUT 3.08
+.ends louvra_network
