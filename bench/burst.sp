@@ -47,17 +47,17 @@ end
 meas tran thick_drain_peak_v max v(xdut.drain)
 let mids = vector(7)
 let mids[0] = vecmax(v(xdut.xcore.xum0.mid))
-let mids[1] = vecmax(v(xdut.xcore.xum1.mid))
-let mids[2] = vecmax(v(xdut.xcore.xum2.mid))
-let mids[3] = vecmax(v(xdut.xcore.xum3.mid))
-let mids[4] = vecmax(v(xdut.xcore.xua0.mid))
-let mids[5] = vecmax(v(xdut.xcore.xub0.mid))
-let mids[6] = vecmax(v(xdut.xcore.xub1.mid))
+let mids[1] = vecmax(v(xdut.xcore.xua0.mid))
+let mids[2] = vecmax(v(xdut.xcore.xua1.mid))
+let mids[3] = vecmax(v(xdut.xcore.xub0.mid))
+let mids[4] = vecmax(v(xdut.xcore.xub1.mid))
+let mids[5] = vecmax(v(xdut.xcore.xub2.mid))
+let mids[6] = vecmax(v(xdut.xcore.xub3.mid))
 let thin_drain_peak_v = vecmax(mids)
 
-* C0 with the whole VPA on one MIM, the worst split of the DC
+* C0 with the whole VPA on one of its three MIMs, the worst split of the DC
 let c0_swing = abs(v(xdut.drain) - v(xdut.xnet.ser) - v(vpa))
-let c0_mim_peak_v = vecmax(v(vpa))+ vecmax(c0_swing)/2
+let c0_mim_peak_v = vecmax(v(vpa)) + vecmax(c0_swing)/3
 
 * VPA current at the end of the long gap and with EN low
 let ivpa = i(vivpa)

@@ -4,6 +4,7 @@ Louvra steady-state power, efficiency and harmonics
 .param f0=915e6
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 .param tstop=120n
+.param pset0=1 pset1=1
 
 * host supplies: source resistance, bond wire and the chip's own decoupling
 VDVDD DVDD_SRC 0 {vdd}
@@ -23,8 +24,8 @@ RRF EMF RFIN 50
 RLOAD RFOUT 0 50
 
 VEN EN 0 {vdd}
-VP0 PSET0 0 {vdd}
-VP1 PSET1 0 {vdd}
+VP0 PSET0 0 {vdd*pset0}
+VP1 PSET1 0 {vdd*pset1}
 
 XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
 

@@ -33,8 +33,8 @@ XON ENI ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * upper leg switch, 10 um so that its on-resistance is under a tenth of the upper resistor
 XSW TOP ENIB DVDD DVDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 
-* divider, about 5 k over 95 k for 0.95 DVDD at 17 uA
-XRU TOP VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=4.3
+* divider, about 4 k over 95 k for 0.96 DVDD at 18 uA
+XRU TOP VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=2.8
 XRL VCAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=94
 
 * decoupling, 22 pF holds the ripple from the thick gates under 150 mV

@@ -1,4 +1,4 @@
-* louvra_core: last drive stage and cascode switch, main of 4 units, slices of 1 and 2
+* louvra_core: last drive stage and cascode switch, main of 1 unit, slices of 2 and 4
 
 * one switch unit
 .subckt louvra_core_unit DRV EN VCAS DRAIN DVDD VSS
@@ -17,20 +17,20 @@ CWM MID VSS 8f
 .ends louvra_core_unit
 
 .subckt louvra_core DRVM DRV0 DRV1 EN VCAS DRAIN DVDD VSS
-* main
+* main, 1 unit
 XUM0 DRVM EN VCAS DRAIN DVDD VSS louvra_core_unit
-XUM1 DRVM EN VCAS DRAIN DVDD VSS louvra_core_unit
-XUM2 DRVM EN VCAS DRAIN DVDD VSS louvra_core_unit
-XUM3 DRVM EN VCAS DRAIN DVDD VSS louvra_core_unit
-* slice 0
+* slice 0, 2 units
 XUA0 DRV0 EN VCAS DRAIN DVDD VSS louvra_core_unit
-* slice 1
+XUA1 DRV0 EN VCAS DRAIN DVDD VSS louvra_core_unit
+* slice 1, 4 units
 XUB0 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
 XUB1 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
+XUB2 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
+XUB3 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
 * estimated wire loads: drain bus on upper metal, VCAS and drive lines across the row
 CWD DRAIN VSS 40f
 CWV VCAS VSS 30f
-CWDM DRVM VSS 12f
-CWD0 DRV0 VSS 4f
-CWD1 DRV1 VSS 7f
+CWDM DRVM VSS 4f
+CWD0 DRV0 VSS 7f
+CWD1 DRV1 VSS 12f
 .ends louvra_core

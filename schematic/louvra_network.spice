@@ -8,11 +8,12 @@ LCH VPA DRAIN 100n
 RCH VPA DRAIN 11.5k
 
 * series tank: C0 gives 1.2 times R of reactance, L0 adds the excess reactance of the chart's load
-* C0 carries VPA and about 3.5 V of carrier at VPA 2.4 V, more than one MIM's 5 V. Two MIMs in
-* series halve the carrier, so each stays under 5 V however the DC divides between them. DC
-* sharing resistors would draw VPA current with EN low, so there are none.
-XC0A DRAIN TANK sky130_fd_pr__cap_mim_m3_1 w=32.7 l=32.7
-XC0B TANK SER sky130_fd_pr__cap_mim_m3_1 w=32.7 l=32.7
+* C0 carries VPA and up to 5.2 V of carrier at VPA 2.4 V, more than one MIM's 5 V. Three MIMs
+* in series each take a third of the carrier, so each stays under 5 V however the DC divides
+* between them. DC sharing resistors would draw VPA current with EN low, so there are none.
+XC0A DRAIN TANK1 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
+XC0B TANK1 TANK2 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
+XC0C TANK2 SER sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * L0, 42.6 nH, series loss w L / 20
 L0 SER L0R 42.6n
 R0 L0R MATCH 12.3

@@ -24,10 +24,10 @@ CWD D VSS 3f
 .ends louvra_predrv_lane
 
 .subckt louvra_predrv IN EN PSET0 PSET1 DRVM DRV0 DRV1 DVDD VSS
-* main lane drives 4 units, its slice input tied high
-XLM IN EN DVDD DRVM DVDD VSS louvra_predrv_lane wn3=8.8 wp3=22
-XL0 IN EN PSET0 DRV0 DVDD VSS louvra_predrv_lane wn3=2.2 wp3=5.5
-XL1 IN EN PSET1 DRV1 DVDD VSS louvra_predrv_lane wn3=4.4 wp3=11
+* last inverter scaled with the units each lane drives: main 1, slice 0 2, slice 1 4
+XLM IN EN DVDD DRVM DVDD VSS louvra_predrv_lane wn3=2.2 wp3=5.5
+XL0 IN EN PSET0 DRV0 DVDD VSS louvra_predrv_lane wn3=4.4 wp3=11
+XL1 IN EN PSET1 DRV1 DVDD VSS louvra_predrv_lane wn3=8.8 wp3=22
 * estimated wire load of the input line to three lanes
 CWI IN VSS 5f
 .ends louvra_predrv

@@ -22,13 +22,9 @@ CHOKE_Q = 20
 RESULT = re.compile(r"^point (\d+) (pout|pdc|vmin|vmax) = (\S+)$")
 
 
-def z_net(z1, cds):
+def z_net(z1, cds, freq=F0):
     """Load the network must present so that the switch with its Cds sees Z1."""
-    return 1 / (1 / z1 - 1j * OMEGA * cds)
-
-
-def z1_of(znet, cds):
-    return 1 / (1 / znet + 1j * OMEGA * cds)
+    return 1 / (1 / z1 - 2j * math.pi * freq * cds)
 
 
 def grid(magnitudes, phases):

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan
+and the limits. A second review of the plan followed later. Each finding is listed with the run
+or test that covers it here. Severity S is serious, M is minor.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - 1
+     - A drain plane sized for 10 mW leaves 6 mW to 7.5 mW at RFOUT after the network and switch
+       losses, below the 10 dBm typical row.
+     - S
+     - The drain plane is sized for about 16 mW. The chart point is 175 ohm at 20 degrees, for
+       Z_net = 97.8 + j93 ohm.
+     - pa: output_power, output_power_typical at every corner
+   * - 2
+     - A network sized to the chart's Z1 leaves the switch a capacitive load, because Z1 already
+       includes Cds.
+     - S
+     - The network presents Z_net = 1/(1/Z1 - jwCds), with Cds of 0.548 pF measured on the core
+       at 1.8 V.
+     - tests/test_loadpull.py (10.9 ohm at 53 degrees for the chapter's example); load sweep
+   * - 3
+     - The thick device at 0.9 DVDD and 500 um is 11 ohm to 16 ohm at ss_hot and saturates near
+       the current peak.
+     - S
+     - VCAS is 0.95 DVDD. The thick devices total 1008 um (4.6 ohm with the thin devices 2.0 ohm,
+       6.6 ohm in all at tt).
+     - pa: drain_efficiency at ss_hot (60%)
+   * - 4
+     - 5 pF on VCAS gives 0.25 V to 0.46 V of ripple.
+     - S
+     - 22 pF of cap_mim_m3_1 on VCAS.
+     - pa at ss_cold, VCAS ripple about 80 mV peak to peak
+   * - 5
+     - With EN high and no carrier the self-biased chain can rest near its trip point and park the
+       switch on.
+     - S
+     - The squaring stage trips about 0.2 V above the inverter's rest point, so S rests low. The
+       burst holds a 500 ns carrier gap.
+     - burst: stress rows and their mismatch samples, idle_supply_current
+   * - 6
+     - EN falling at the peak of the tank current releases the stored energy into the drain.
+     - S
+     - EN low turns the thin devices on at once and VCAS discharges over about 10 ns, so the thick
+       devices throttle the current.
+     - burst: thick_drain_stress
+   * - 7
+     - H2 of the ideal waveform is -5.7 dBc, so the tank and L-section alone leave no margin on
+       the -25 dBc row.
+     - S
+     - The L-section's shunt arm is Ct with Lt, resonant at 2f0.
+     - pa: harmonic2 (-40 dBc or lower at every corner)
+   * - 8
+     - A network efficiency of 0.75 is out of reach at Q_L 4.
+     - M
+     - Q_L is 1.2 and the trap carries the harmonic rows. The network computes to 0.84.
+     - pa: drain_efficiency
+   * - 9
+     - cycle_slips counted at RFOUT cannot see a dropped drive pulse.
+     - M
+     - Rising crossings at DRVM are counted against RFIN.
+     - pa: carrier
+   * - 10
+     - Mismatch rows on power and efficiency at tt could not fail.
+     - M
+     - Mismatch is sampled on the burst stress rows.
+     - burst: thick_drain_stress_mismatch, thin_drain_stress_mismatch
+   * - 11
+     - The CI budget left out the planted faults' reruns.
+     - M
+     - The fault reruns only the short startup row.
+     - CI time, recorded in the design notes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - 1
+     - C0, a single MIM, carries the drain DC plus several volts of carrier, beyond the MIM's 5 V.
+     - S
+     - C0 is three MIMs in series and Q_L is 1.2. With the whole DC on one MIM it peaks at
+       4.5 V or less at every corner.
+     - burst: tank_mim_stress
+   * - 2
+     - With a main of 4 units the power codes span under 1 dB, so dead or swapped slices pass.
+     - S
+     - The main is 1 unit and the slices are 2 and 4, so the low codes are current limited.
+     - pa: power_code_00, power_code_01, power_code_10, power_code_stress
+   * - 3
+     - EN rising with no carrier could park the switch on while VCAS rises.
+     - S
+     - A disabled buffer holds its input and inverter output at DVDD, so X starts low and rises
+       toward its rest point, and S stays low.
+     - burst: EN rises at 1420 ns with no carrier; stress rows
+   * - 4
+     - A 40 ns carrier gap ends before the buffer bias has settled.
+     - S
+     - The burst keeps a 40 ns gap and adds a 500 ns gap, at whose end the idle current is taken.
+     - burst: idle_supply_current, stress rows and mismatch samples
+   * - 5
+     - A short EN low pulse lets the switch open with a large choke current.
+     - S
+     - The bias block's enable ENI falls with EN but rises only after VCAS has fallen below about
+       0.55 V. A 2 ns EN pulse had given 12.8 V on the drain before the fix.
+     - burst: 2 ns EN low pulse at 1150 ns; thick_drain_stress

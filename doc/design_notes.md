@@ -1,0 +1,41 @@
+# Design notes
+
+Each entry is a failure met while designing Louvra, with its cause and the fix.
+
+## Load sweep never reached steady state
+The first fundamental load sweep fed the drain through an ideal 4 uH choke. The choke current was still rising after 60 ns, so power and efficiency were those of a transient. The cause was the choke's L/R time constant of several hundred nanoseconds. The sweep now uses the network's own 100 nH choke with its Q-20 parallel loss, and the choke's reactance is taken out of Z_net when the fixture's series branch is set.
+
+## The maximum-power point overran the supply-power limit
+The chart's point of highest output power (|Z1| of 60 ohm to 75 ohm) gave 28 mW at the drain plane. A network built for |Z1| = 130 ohm at 20 degrees still gave 12.5 dBm and 49.9 mW of supply power at VPA 2.4 V, at the edge of the 50 mW limit. The switch is larger than the power needs, because it is sized for on-resistance at ss_hot. We therefore moved along the chart to |Z1| = 175 ohm at 20 degrees, which gives 77% switch efficiency at 16.6 mW in the sweep and 40.5 mW of supply power at 2.4 V in the pa bench.
+
+## Low output power at ss_cold
+An early pa run gave 8.9 dBm at ss_cold. The switch gate was high for only about 40% of the cycle, because the buffer's skewed squaring stage shortened the high time, and more so at the slow corner. The buffer now has two alternately skewed inverters after the squaring stage, which restore the duty cycle to between 47.8% and 51.7% at every corner.
+
+## Skew by sizing alone failed at ss_cold
+A squaring stage skewed only by its W/L ratio gave 34 mV of offset at ss_cold, because the devices run near subthreshold there. An nfet_01v8_lvt in the self-biased inverter and a pfet_01v8_lvt in the squaring stage give 0.18 V to 0.24 V of margin at every corner.
+
+## A single skewed driver was too slow
+Putting all the duty correction in the buffer's output inverter gave a 97 ps fall time at tt. The correction is shared between two smaller stages, which keep the edges under 60 ps.
+
+## Short EN low pulse overstressed the drain
+A 2 ns EN low pulse in the burst bench drove the drain to 12.8 V at tt. While EN was low the thin devices clamped the drain and the choke current grew at about 24 mA/ns, because VCAS was still high. When EN returned, the switch opened on that current. The bias block now gives an internal enable ENI, which falls with EN at once but rises only after VCAS has fallen below about 0.55 V. The predriver and the core follow ENI.
+
+## Drain overshoot when the carrier stops
+With the chart point at 30 degrees, the last turn-off before a carrier gap rang the drain up to 9.28 V at tt, because no zero-voltage turn-on follows it. A point at 20 degrees and lower drain-plane power brought the whole-burst peak to 8.0 V at tt.
+
+## C0 overstress
+The C0 of the plan carries the drain's DC plus the carrier. Split into two MIMs, one of them still reached 5.0 V at ff_cold with the whole DC on it. Three MIMs in series and a tank Q_L of 1.2 keep each one under 5 V.
+
+## DC sharing resistors drew VPA current
+Resistors across the C0 MIMs to share the DC drew 6 uA from VPA with EN low, through L0, Lm and the load. They were removed, and the tank_mim_stress row takes the worst split of the DC instead.
+
+## Power codes were nearly equal
+With a main of 4 units and slices of 1 and 2, code 00 delivered only 0.2 dB less than code 11, because a Class E stage that is not current limited sets its power by VPA and the load. The main is now 1 unit and the slices are 2 and 4 units.
+
+## Testbench traps
+- A `>` inside a `let` expression is read by ngspice as an output redirection, so the burst bench collects the seven thin drain peaks in an indexed vector.
+- A `{vdd}` parameter cannot be used inside `.control`, so thresholds are taken from waveforms normalised to DVDD.
+- A sine source never stops, so the burst gates its carrier with a behavioural source and a PWL envelope.
+
+## Run times
+One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took about 4 minutes of CPU time (budget 6 minutes) for 1.8 us of simulated time.
