@@ -14,7 +14,7 @@ pa burst startup stability:
 # fundamental load sweep at the drain for the high-frequency chart, at tt
 loadpull:
 	$(PYTHON) scripts/loadpull.py --cds 0.548e-12 --magnitudes 60,90,110,130,150,175,200 \
-		--phases 10,20,30,40,50 --out build/loadpull
+		--phases 10,20,30,40,50 --out build/loadpull --plot doc/loadpull.png
 
 tools:
 	@missing=""; for tool in ngspice magic netgen klayout signoff patch; do \

@@ -115,6 +115,27 @@ def best(rows, vmin_floor):
     return max(allowed, key=lambda r: r["pout_mw"])
 
 
+def plot(rows, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for axis, key, label in ((axes[0], "pout_mw", "fundamental power at the drain (mW)"),
+                             (axes[1], "eff_pct", "drain-plane efficiency (%)")):
+        for magnitude in sorted({round(r["z1_mag"], 1) for r in rows}):
+            line = [r for r in rows if round(r["z1_mag"], 1) == magnitude]
+            axis.plot([r["z1_deg"] for r in line], [r[key] for r in line], marker="o",
+                      markersize=3, label=f"|Z1| {magnitude:.0f} ohm")
+        axis.set_xlabel("phase of Z1 (degrees)")
+        axis.set_title(label, fontsize=9)
+        axis.grid(True)
+    axes[1].legend(fontsize=7)
+    figure.suptitle(f"Fundamental load sweep at {corner}, made by scripts/loadpull.py", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def run_worker(workdir, text):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
@@ -140,6 +161,7 @@ def main():
     parser.add_argument("--phases", default="0,10,20,30,40,50,60")
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--out", default="build/loadpull")
+    parser.add_argument("--plot", help="PNG of the chart to write")
     args = parser.parse_args()
 
     magnitudes = [float(x) for x in args.magnitudes.split(",")]
@@ -168,6 +190,8 @@ def main():
     for row in rows:
         print("|Z1| {z1_mag:6.1f} at {z1_deg:5.1f} deg  Znet {znet_r:6.1f} {znet_x:+6.1f}j  "
               "P {pout_mw:6.2f} mW  eff {eff_pct:5.1f} %  vd {vmin:+.2f} to {vmax:.2f} V".format(**row))
+    if args.plot:
+        plot(rows, args.plot, args.corner)
     top = best(rows, 0.0)
     print("best: |Z1| {z1_mag:.1f} ohm at {z1_deg:.1f} deg, Znet {znet_r:.1f} {znet_x:+.1f}j ohm, "
           "{pout_mw:.2f} mW, {eff_pct:.1f} %".format(**top))

@@ -1,6 +1,24 @@
 # Design notes
 
-Each entry is a failure met while designing Louvra, with its cause and the fix.
+The record of the chart sweep comes first. Each entry after it is a failure met while designing Louvra, with its cause and the fix.
+
+## High-frequency chart sweep at tt
+`make loadpull` sweeps the fundamental load Z1 at the intrinsic switch in magnitude and phase at tt, VPA 1.8 V. The network is replaced by a fixture that presents Z_net = 1/(1/Z1 - jwCds) at the drain at f0 only, with Cds = 0.548 pF measured on the core at 1.8 V, and a series resonator leaves the harmonics to Cds. The predriver and core are transistors, driven by a 60 ps edge at 915 MHz. Figures are the fundamental power in the fixture's resistor, its share of the VPA power, and the drain range, over the last 16 cycles of 60 ns. The table below is part of that run (the full grid is in build/loadpull/loadpull.csv and doc/loadpull.png).
+
+| abs(Z1) (ohm) | phase (deg) | Z_net (ohm) | P drain (mW) | efficiency (%) | drain (V) |
+|---|---|---|---|---|---|
+| 60 | 20 | 48.4 + j27.3 | 27.66 | 62.4 | +0.26 to 5.19 |
+| 60 | 40 | 35.9 + j39.0 | 26.06 | 57.5 | +0.23 to 5.87 |
+| 90 | 20 | 66.4 + j44.2 | 25.89 | 73.2 | +0.15 to 5.34 |
+| 90 | 40 | 47.7 + j57.7 | 25.45 | 72.4 | +0.11 to 6.24 |
+| 130 | 20 | 84.4 + j67.5 | 20.85 | 77.3 | +0.07 to 5.29 |
+| 130 | 40 | 58.8 + j80.7 | 19.70 | 77.7 | +0.04 to 6.07 |
+| 175 | 20 | 97.8 + j93.0 | 16.60 | 77.3 | +0.03 to 5.23 |
+| 175 | 40 | 66.6 + j103.8 | 15.07 | 78.5 | +0.00 to 5.84 |
+| 200 | 20 | 102.8 + j106.4 | 14.86 | 76.3 | +0.02 to 5.21 |
+| 200 | 40 | 69.4 + j115.3 | 13.25 | 77.9 | -0.01 to 5.74 |
+
+The highest power with the drain never negative is 27.7 mW at 60 ohm and 20 degrees. The design point is 175 ohm at 20 degrees for the reasons in the next entry.
 
 ## Load sweep never reached steady state
 The first fundamental load sweep fed the drain through an ideal 4 uH choke. The choke current was still rising after 60 ns, so power and efficiency were those of a transient. The cause was the choke's L/R time constant of several hundred nanoseconds. The sweep now uses the network's own 100 nH choke with its Q-20 parallel loss, and the choke's reactance is taken out of Z_net when the fixture's series branch is set.
