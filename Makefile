@@ -4,7 +4,7 @@ CONFIG := signoff/louvra.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim pa burst startup stability loadpull test tools pytest signoff pending clean
+.PHONY: sim pa burst startup stability loadpull plots test tools pytest signoff pending clean
 
 sim: pa
 
@@ -15,6 +15,10 @@ pa burst startup stability:
 loadpull:
 	$(PYTHON) scripts/loadpull.py --cds 0.548e-12 --magnitudes 60,90,110,130,150,175,200 \
 		--phases 10,20,30,40,50 --out build/loadpull --plot doc/loadpull.png
+
+# waveform figure of the datasheet, from the deck that make sim leaves
+plots: sim
+	$(PYTHON) scripts/plot_pa.py --corner tt --out doc/pa_tt.png
 
 tools:
 	@missing=""; for tool in ngspice magic netgen klayout signoff patch; do \

@@ -29,6 +29,10 @@ VP1 PSET1 0 {vdd*pset1}
 
 XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
 
+* The enable latch is bistable at DC with EN high. EN rises while VCAS is low in use, which
+* sets it, so the operating point starts from the set state.
+.nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0
+
 .control
 let period = 1/915e6
 let t2 = 120n
@@ -59,6 +63,9 @@ meas tran evpa integ pvpa from=$&t1 to=$&t2
 meas tran edvdd integ pdvdd from=$&t1 to=$&t2
 meas tran dmin min v(xdut.drain) from=$&t1 to=$&t2
 meas tran drain_max_v max v(xdut.drain) from=$&t1 to=$&t2
+meas tran vcas_hi max v(xdut.vcas) from=$&t1 to=$&t2
+meas tran vcas_lo min v(xdut.vcas) from=$&t1 to=$&t2
+meas tran dvdd_avg avg v(dvdd) from=$&t1 to=$&t2
 
 let window = t2 - t1
 let a1 = (c1^2 + s1^2)*(2/window)^2
@@ -74,6 +81,8 @@ let supply_mw = 1000*(pvpa_avg + pdvdd_avg)
 let h2_dbc = 10*log10(a2/a1)
 let h3_dbc = 10*log10(a3/a1)
 let drain_min_v = dmin
+let vcas_ripple_mv = 1000*(vcas_hi - vcas_lo)
+let vcas_low_ratio = vcas_lo/dvdd_avg
 
 * rising crossings of the main drive against the generator
 let hi_drv = v(xdut.drvm) gt 0.5*v(dvdd)
@@ -83,6 +92,6 @@ let rise_drv = hi_drv[1,n-1]*(1 - hi_drv[0,n-2])
 let rise_rf = hi_rf[1,n-1]*(1 - hi_rf[0,n-2])
 let cycle_slips = mean(rise_drv)*(n-1) - mean(rise_rf)*(n-1)
 
-print pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v
+print pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v vcas_ripple_mv vcas_low_ratio
 .endc
 .end

@@ -35,14 +35,14 @@ First review
      - The thick device at 0.9 DVDD and 500 um is 11 ohm to 16 ohm at ss_hot and saturates near
        the current peak.
      - S
-     - VCAS is 0.95 DVDD. The thick devices total 1008 um (4.6 ohm with the thin devices 2.0 ohm,
+     - VCAS is 0.96 DVDD. The thick devices total 1008 um (4.6 ohm with the thin devices 2.0 ohm,
        6.6 ohm in all at tt).
      - pa: drain_efficiency at ss_hot (60%)
    * - 4
      - 5 pF on VCAS gives 0.25 V to 0.46 V of ripple.
      - S
      - 22 pF of cap_mim_m3_1 on VCAS.
-     - pa at ss_cold, VCAS ripple about 80 mV peak to peak
+     - pa prints vcas_ripple_mv, 115 mV to 140 mV peak to peak at the sign-off corners
    * - 5
      - With EN high and no carrier the self-biased chain can rest near its trip point and park the
        switch on.
@@ -99,7 +99,7 @@ Second review
      - C0, a single MIM, carries the drain DC plus several volts of carrier, beyond the MIM's 5 V.
      - S
      - C0 is three MIMs in series and Q_L is 1.2. With the whole DC on one MIM it peaks at
-       4.5 V or less at every corner.
+       4.2 V or less at every corner.
      - burst: tank_mim_stress
    * - 2
      - With a main of 4 units the power codes span under 1 dB, so dead or swapped slices pass.
@@ -111,7 +111,8 @@ Second review
      - S
      - A disabled buffer holds its input and inverter output at DVDD, so X starts low and rises
        toward its rest point, and S stays low.
-     - burst: EN rises at 1420 ns with no carrier; stress rows
+     - burst: EN rises at 1420 ns with no carrier; powerup: EN tied to DVDD as it ramps;
+       stress rows
    * - 4
      - A 40 ns carrier gap ends before the buffer bias has settled.
      - S

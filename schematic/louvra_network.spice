@@ -9,11 +9,13 @@ RCH VPA DRAIN 11.5k
 
 * series tank: C0 gives 1.2 times R of reactance, L0 adds the excess reactance of the chart's load
 * C0 carries VPA and up to 5.2 V of carrier at VPA 2.4 V, more than one MIM's 5 V. Three MIMs
-* in series each take a third of the carrier, so each stays under 5 V however the DC divides
-* between them. DC sharing resistors would draw VPA current with EN low, so there are none.
+* in series each take a third of the carrier. The two inner plates are tied to the drain by
+* resistors, so the DC sits on XC0C alone and no VPA current flows with EN low.
 XC0A DRAIN TANK1 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 XC0B TANK1 TANK2 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 XC0C TANK2 SER sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
+XRC0A DRAIN TANK1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRC0B TANK1 TANK2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * L0, 42.6 nH, series loss w L / 20
 L0 SER L0R 42.6n
 R0 L0R MATCH 12.3

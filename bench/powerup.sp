@@ -1,0 +1,52 @@
+Louvra power-up with EN tied to DVDD
+.include schematic/louvra.spice
+
+.param f0=915e6
+.param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
+
+* DVDD ramps in 50 ns after VPA is up, EN tied to it
+VDVDD DVDD_SRC 0 PWL(0 0 10n 0 60n {vdd})
+RDVDD DVDD_SRC DVDD_BUS 0.5
+LDVDD DVDD_BUS DVDD_DEC 1n
+CDVDD DVDD_DEC 0 200p
+VIDVDD DVDD_DEC DVDD 0
+VVPA VPA_SRC 0 {vpa}
+RVPA VPA_SRC VPA_BUS 0.3
+LVPA VPA_BUS VPA_DEC 1n
+CVPA VPA_DEC 0 1n
+VIVPA VPA_DEC VPA 0
+
+* no carrier until 400 ns
+VENV ENV 0 PWL(0 0 400n 0 401n 1)
+BRF EMF 0 V = {vin_peak}*v(env)*sin(2*pi*f0*time)
+RRF EMF RFIN 50
+RLOAD RFOUT 0 50
+
+REN DVDD EN 200
+RP0 DVDD PSET0 200
+RP1 DVDD PSET1 200
+
+XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
+
+.control
+tran 10p 500n 0 5p
+if length(time) < 100
+  echo "powerup: transient did not complete"
+  quit 1
+end
+meas tran powerup_thick_peak_v max v(xdut.drain)
+let mids = vector(7)
+let mids[0] = vecmax(v(xdut.xcore.xum0.mid))
+let mids[1] = vecmax(v(xdut.xcore.xua0.mid))
+let mids[2] = vecmax(v(xdut.xcore.xua1.mid))
+let mids[3] = vecmax(v(xdut.xcore.xub0.mid))
+let mids[4] = vecmax(v(xdut.xcore.xub1.mid))
+let mids[5] = vecmax(v(xdut.xcore.xub2.mid))
+let mids[6] = vecmax(v(xdut.xcore.xub3.mid))
+let powerup_thin_peak_v = vecmax(mids)
+let ivpa = i(vivpa)
+meas tran idle_a avg ivpa from=380n to=400n
+let powerup_idle_vpa_ua = idle_a*1e6
+print powerup_thick_peak_v powerup_thin_peak_v powerup_idle_vpa_ua
+.endc
+.end

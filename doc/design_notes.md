@@ -50,10 +50,31 @@ Resistors across the C0 MIMs to share the DC drew 6 uA from VPA with EN low, thr
 ## Power codes were nearly equal
 With a main of 4 units and slices of 1 and 2, code 00 delivered only 0.2 dB less than code 11, because a Class E stage that is not current limited sets its power by VPA and the load. The main is now 1 unit and the slices are 2 and 4 units.
 
+## Floating C0 plates broke the operating point
+With three MIMs in series and no DC path to their inner plates, ngspice found a singular matrix at tank2 and reached the operating point only by its transient fallback, in the pa and burst benches at every corner. The inner plates are now tied to the drain through 100 kohm res_high_po resistors, which carry no DC current and put the whole DC on the last MIM, the case the tank_mim_stress row assumes.
+
+## The enable latch settled metastable at the operating point
+At the crossing corner ss, -40 C, DVDD 1.71 V with low resistors and capacitors, the pa bench gave 7.2 dBm and 39.9% drain efficiency. The operating point had put the enable latch at 0.81 V, its unstable middle state, so the latch fell to reset in the first nanoseconds and VCAS had only recovered to 1.34 V by the measurement window. The latch is bistable at DC with EN high, and in use it is always set, because EN rises while VCAS is low. The pa bench therefore starts the latch from its set state with a .nodeset. The burst and power-up benches start with EN low or with DVDD at 0 V, which fixes the state without one. The same corner then gave 11.4 dBm and 66.7%.
+
+## VCAS was under 0.95 DVDD
+The first divider gave 0.944 DVDD at tt. The upper resistor was shortened to 2.8 um, for 0.959 DVDD at 18 uA. While the switch conducts, VCAS sags to about 0.92 DVDD, and its ripple is 115 mV to 140 mV peak to peak at the sign-off corners (168 mV at VPA 2.4 V at the crossing corner ss, -40 C with low resistors), a little over the 150 mV budget at that crossing.
+
+## Crossing corners
+Each block's benches were run once outside CI at four crossings of the specification's ranges. Every row held. The row at ss, -40 C is from the rerun after the latch fix above, and the others are from runs before it.
+
+| Crossing | settle_ns | phase margin (deg) | pout (dBm) | drain eff. (%) | thick peak (V) | thin peak (V) |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 1.71 V, res and cap low | 7.5 | 96.0 | 11.45 | 63.7 | 8.16 | 1.31 |
+| ss, -40 C, 1.71 V, res and cap low | 10.5 | 89.4 | 11.40 | 66.7 | 7.68 | 0.94 |
+| ff, -40 C, 1.89 V, res and cap high | 10.4 | 96.9 | 12.02 | 68.6 | 8.74 | 1.19 |
+| ss, 85 C, 1.71 V, res and cap low | 6.5 | 88.4 | 11.09 | 61.5 | 7.25 | 1.21 |
+
+Power and efficiency are at VPA 1.8 V, and the drain peaks are over the whole burst at VPA 2.4 V. The runs were `signoff sim` of the startup, stability, pa and burst benches in a scratch copy whose corner list held only the crossing, so they are not repeated by CI.
+
 ## Testbench traps
 - A `>` inside a `let` expression is read by ngspice as an output redirection, so the burst bench collects the seven thin drain peaks in an indexed vector.
 - A `{vdd}` parameter cannot be used inside `.control`, so thresholds are taken from waveforms normalised to DVDD.
 - A sine source never stops, so the burst gates its carrier with a behavioural source and a PWL envelope.
 
 ## Run times
-One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took about 4 minutes of CPU time (budget 6 minutes) for 1.8 us of simulated time.
+One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute.

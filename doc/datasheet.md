@@ -1,0 +1,54 @@
+# Louvra datasheet
+
+Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130. It delivers 10 dBm into 50 ohms from a PA supply that sags from 2.4 V to 1.8 V over the life of the cell. The circuit is the shunt-C, series-tuned Class E stage of Sokal, and its switch is a cascode: a thin nfet_01v8 switches, and a thick nfet_g5v0d10v5 above it, with its gate (VCAS) near DVDD, takes the drain swing.
+
+Every figure here comes from the schematic netlists, with estimated wire loads and junction areas. The switch core is not drawn yet, so no figure is from an extracted layout.
+
+## How it works
+
+The carrier enters through a coupling MIM into a self-biased inverter whose res_high_po feedback resistor holds it at its own trip point. A squaring stage trips about 0.2 V above that point, so without a carrier its output S rests low and the switch stays open. Two inverters with opposite skews bring the duty cycle back to about 50% when the carrier is present. A tapered predriver lane for the main unit and one for each power slice gates S with the internal enable ENI and the slice's PSET pin. The last inverter of each switch unit sits beside its switch, together with a small PMOS that pulls the thin gate high whenever ENI is low.
+
+The switch has 7 units, each a 48 um thin device under a 144 um thick one. The main is 1 unit and the slices are 2 and 4 units, so the low power codes are limited by the switch current. At tt the whole switch is 6.6 ohm and its drain capacitance is 0.55 pF at 1.8 V (2.9 pF below 0.5 V, where the thick device conducts).
+
+The stage runs above its maximum Class E frequency, because the cascode's own drain capacitance is more than the 0.17 pF that the ideal design at this power wants. It is therefore tuned from the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the intrinsic switch was swept in magnitude and phase on the transistors at tt (doc/loadpull.png, made by `make loadpull`). The point chosen is |Z1| = 175 ohm at 20 degrees. It gives 77% switch efficiency at 16.6 mW, which is less power than the chart's maximum of 27.7 mW at 60 ohm, because the maximum would overrun the supply-power limit at VPA 2.4 V. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, with the choke included.
+
+![pa waveforms at tt](pa_tt.png)
+
+The figure above is made by `make plots` from the pa testbench at tt.
+
+## Network
+
+Inductors are lumped models of Q 20 at 915 MHz and capacitors are cap_mim_m3_1.
+
+| Element | Value | Note |
+|---|---|---|
+| Choke | 100 nH, 11.5 kohm parallel loss | from VPA to the drain |
+| C0 | three 3.23 pF MIMs in series (1.08 pF) | inner plates tied to the drain by 100 kohm |
+| L0 | 42.6 nH, 12.3 ohm | tank Q_L of 1.2 plus the excess reactance |
+| Ct | 1.20 pF | shunt arm, series resonant with Lt at 2f0 |
+| Lt | 6.33 nH, 1.82 ohm | |
+| Lm | 10.7 nH, 3.08 ohm | series arm to RFOUT, 50 ohm to 135 ohm |
+
+The network passes 84% of the drain-plane power to the load, by calculation at f0.
+
+## Pins
+
+| Pin | Kind | Range |
+|---|---|---|
+| RFIN | RF input, AC coupled | 915 MHz from 50 ohm, 0 dBm available |
+| EN | static input, DVDD domain | high transmits, low turns every supply current off |
+| PSET1, PSET0 | static inputs, DVDD domain | switch units: 1 at 00, 3 at 01, 5 at 10, 7 at 11 |
+| RFOUT | RF output, DC blocked | 50 ohm load |
+| DVDD | supply | 1.71 V to 1.89 V |
+| VPA | supply | 1.8 V to 2.4 V |
+| VSS | ground | |
+
+Temperature is -40 C to 85 C, and there is no trim.
+
+## Enable
+
+EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. After EN rises, VCAS charges through the divider and the output ramps up with it.
+
+EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up bench holds both drains within their limits at every corner.
+
+## Results
