@@ -4,11 +4,11 @@ CONFIG := signoff/louvra.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim pa burst startup stability loadpull plots test tools pytest signoff pending clean
+.PHONY: sim pa burst startup stability powerup loadpull plots test tools pytest signoff pending clean
 
 sim: pa
 
-pa burst startup stability:
+pa burst startup stability powerup:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # fundamental load sweep at the drain for the high-frequency chart, at tt

@@ -42,7 +42,7 @@ First review
      - 5 pF on VCAS gives 0.25 V to 0.46 V of ripple.
      - S
      - 22 pF of cap_mim_m3_1 on VCAS.
-     - pa prints vcas_ripple_mv, 115 mV to 140 mV peak to peak at the sign-off corners
+     - pa prints vcas_ripple_mv, 91 mV to 146 mV peak to peak over the corners
    * - 5
      - With EN high and no carrier the self-biased chain can rest near its trip point and park the
        switch on.

@@ -52,3 +52,35 @@ EN low turns the thin devices on at once, which clamps the drain, and discharges
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up bench holds both drains within their limits at every corner.
 
 ## Results
+
+The figures come from `signoff run signoff/louvra.toml` on commit 435753b, 2026-12-23, on the schematic netlists at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold). Rows are at VPA 1.8 V, 0 dBm in and code 11 unless stated.
+
+| Row | Limit | Result |
+|---|---|---|
+| Output power into 50 ohm, every corner | at least 9 dBm | 11.10 dBm (ss_hot) to 12.01 dBm |
+| Output power at tt | at least 10 dBm | 11.50 dBm |
+| Cycle slips at DRVM against RFIN | 0 | 0 |
+| Drain efficiency, every corner | at least 40% | 60.6% (ss_hot) to 69.4% |
+| Total efficiency, every corner | at least 30% | 53.3% (ss_hot) to 59.8% |
+| Total supply power at tt, VPA 1.8 V to 2.4 V | at most 50 mW | 24.8 mW to 40.5 mW |
+| Second harmonic, every corner | at most -25 dBc | -40.4 dBc (ff_cold) or lower |
+| Third harmonic, every corner | at most -25 dBc | -44.8 dBc (ss_cold) or lower |
+| Thick drain peak over a burst, VPA 2.4 V | at most 9.5 V | 8.89 V (ff_cold) |
+| Thin drain peak over a burst, VPA 2.4 V | at most 1.98 V | 1.21 V (tt) |
+| Thick and thin drain peaks, 8 mismatch samples at tt | at most 9.5 V and 1.98 V | 8.03 V and 1.22 V |
+| Buffer loop phase margin | at least 60 degrees | 89.7 degrees (ss_hot) |
+| Buffer bias settling from power-up | at most 1000 ns | 14.3 ns (ss_cold) |
+| Model against transistors, drain efficiency | at most 4 points | not built yet |
+| Stretch: drain efficiency at tt | at least 55% | 65.5% (schematic, not extracted) |
+| Stretch: harmonics at tt | at most -30 dBc | -56.3 dBc and -48.0 dBc |
+
+| Row | Limit | Result |
+|---|---|---|
+| Peak on one C0 MIM over a burst, whole DC on it, VPA 2.4 V | at most 5 V | 4.13 V (ff_cold) |
+| VPA current, EN high after a 500 ns carrier gap | at most 10 uA | 0.11 uA |
+| VPA current, EN low with the carrier present | at most 1 uA | 0.021 uA |
+| Drain peaks while DVDD ramps with EN tied to it, VPA 2.4 V | at most 9.5 V and 1.98 V | 8.46 V and 1.13 V (ff_cold) |
+| Output power at codes 00, 01, 10 at tt | 1 to 4.5, 8.5 to 10.3, 10.3 to 11.3 dBm | 3.06, 9.72, 11.01 dBm |
+| Steady drain peak at every code at tt, VPA 2.4 V | at most 9.5 V | 7.47 V (code 11) |
+
+The VCAS ripple in the pa testbench is 91 mV to 146 mV peak to peak at VPA 1.8 V over the four corners and 140 mV at tt and VPA 2.4 V, and VCAS sags to about 0.92 DVDD while the switch conducts. The design notes hold the chart sweep, the crossing-corner runs and each failure met on the way.
