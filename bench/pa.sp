@@ -37,7 +37,8 @@ XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
 let period = 1/915e6
 let t2 = 120n
 let t1 = t2 - 16*period
-tran 1p 120n $&t1 5p
+let t0 = t1 - period
+tran 1p 120n $&t0 5p
 if length(time) < 100
   echo "pa: transient did not complete"
   quit 1
@@ -85,13 +86,30 @@ let vcas_ripple_mv = 1000*(vcas_hi - vcas_lo)
 let vcas_low_ratio = vcas_lo/dvdd_avg
 
 * rising crossings of the main drive against the generator
-let hi_drv = v(xdut.drvm) gt 0.5*v(dvdd)
-let hi_rf = v(rfin) gt 0
+* Both counts run over 14 cycles whose ends lie half a period from the edges being counted,
+* the drive's window shifted by its delay, so a window end never splits a pair.
+let thr = 0.5*dvdd_avg
+meas tran trf when v(rfin)=0 rise=1 from=$&t1
+meas tran tdr when v(xdut.drvm)=$&thr rise=1 from=$&trf
+let delay = tdr - trf
+let rf_lo = trf - period/2
+let rf_hi = rf_lo + 14*period
+let drv_lo = rf_lo + delay
+let drv_hi = rf_hi + delay
 let n = length(time)
+let hi_drv = v(xdut.drvm) gt thr
+let hi_rf = v(rfin) gt 0
 let rise_drv = hi_drv[1,n-1]*(1 - hi_drv[0,n-2])
 let rise_rf = hi_rf[1,n-1]*(1 - hi_rf[0,n-2])
-let cycle_slips = mean(rise_drv)*(n-1) - mean(rise_rf)*(n-1)
+let t_edge = time[1,n-1]
+let in_rf = (t_edge ge rf_lo)*(t_edge lt rf_hi)
+let in_drv = (t_edge ge drv_lo)*(t_edge lt drv_hi)
+let edges_drv = floor(mean(rise_drv*in_drv)*(n-1) + 0.5)
+let edges_rf = floor(mean(rise_rf*in_rf)*(n-1) + 0.5)
+* a first drive edge more than a period late is a missing pulse
+let late = delay gt period
+let cycle_slips = edges_drv - edges_rf - late
 
-print pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v vcas_ripple_mv vcas_low_ratio
+print edges_rf edges_drv pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v vcas_ripple_mv vcas_low_ratio
 .endc
 .end

@@ -35,8 +35,8 @@ First review
      - The thick device at 0.9 DVDD and 500 um is 11 ohm to 16 ohm at ss_hot and saturates near
        the current peak.
      - S
-     - VCAS is 0.96 DVDD. The thick devices total 1008 um (4.6 ohm with the thin devices 2.0 ohm,
-       6.6 ohm in all at tt).
+     - VCAS is 0.96 DVDD. The thick devices total 1008 um and the thin ones 336 um, for 6.6 ohm
+       in all at tt.
      - pa: drain_efficiency at ss_hot (60%)
    * - 4
      - 5 pF on VCAS gives 0.25 V to 0.46 V of ripple.

@@ -57,7 +57,7 @@ With three MIMs in series and no DC path to their inner plates, ngspice found a 
 At the crossing corner ss, -40 C, DVDD 1.71 V with low resistors and capacitors, the pa bench gave 7.2 dBm and 39.9% drain efficiency. The operating point had put the enable latch at 0.81 V, its unstable middle state, so the latch fell to reset in the first nanoseconds and VCAS had only recovered to 1.34 V by the measurement window. The latch is bistable at DC with EN high, and in use it is always set, because EN rises while VCAS is low. The pa bench therefore starts the latch from its set state with a .nodeset. The burst and power-up benches start with EN low or with DVDD at 0 V, which fixes the state without one. The same corner then gave 11.4 dBm and 66.7%.
 
 ## VCAS was under 0.95 DVDD
-The first divider gave 0.944 DVDD at tt. The upper resistor was shortened to 2.8 um, for 0.959 DVDD at 18 uA. While the switch conducts, VCAS sags to about 0.92 DVDD, and its ripple is 91 mV to 146 mV peak to peak at the four corners at VPA 1.8 V. At VPA 2.4 V it reached 168 mV at the crossing corner ss, -40 C with low resistors (before the latch fix), a little over the 150 mV budget.
+The first divider gave 0.944 DVDD at tt. The upper resistor was shortened to 2.8 um, for 0.959 DVDD at 18 uA. While the switch conducts, VCAS sags to about 0.92 DVDD, and its ripple is 91 mV to 146 mV peak to peak at the four corners at VPA 1.8 V. At VPA 2.4 V it reached 162 mV at the crossing corner ff, 85 C, DVDD 1.71 V, a little over the 150 mV budget.
 
 ## Crossing corners
 Each block's benches were run once outside CI at four crossings of the specification's ranges. Every row held. The row at ss, -40 C is from the rerun after the latch fix above, and the others are from runs before it.
