@@ -86,6 +86,11 @@ First review
 Second review
 -------------
 
+Two of its fixes change the architecture: the bias block gains the output ENI, which the
+predriver and the core follow in place of EN, and the switch is split into a main of 1 unit and
+slices of 2 and 4. These changes have not yet been reviewed again by reviewers outside the
+design.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 4 34 24
