@@ -45,15 +45,23 @@ end
 
 * peaks over the whole run
 meas tran thick_drain_peak_v max v(xdut.drain)
+* each unit's peak by name, so that a missing node leaves the figure undefined
+let peak_xum0 = vecmax(v(xdut.xcore.xum0.mid))
+let peak_xua0 = vecmax(v(xdut.xcore.xua0.mid))
+let peak_xua1 = vecmax(v(xdut.xcore.xua1.mid))
+let peak_xub0 = vecmax(v(xdut.xcore.xub0.mid))
+let peak_xub1 = vecmax(v(xdut.xcore.xub1.mid))
+let peak_xub2 = vecmax(v(xdut.xcore.xub2.mid))
+let peak_xub3 = vecmax(v(xdut.xcore.xub3.mid))
 let mids = vector(7)
-let mids[0] = vecmax(v(xdut.xcore.xum0.mid))
-let mids[1] = vecmax(v(xdut.xcore.xua0.mid))
-let mids[2] = vecmax(v(xdut.xcore.xua1.mid))
-let mids[3] = vecmax(v(xdut.xcore.xub0.mid))
-let mids[4] = vecmax(v(xdut.xcore.xub1.mid))
-let mids[5] = vecmax(v(xdut.xcore.xub2.mid))
-let mids[6] = vecmax(v(xdut.xcore.xub3.mid))
-let thin_drain_peak_v = vecmax(mids)
+let mids[0] = peak_xum0
+let mids[1] = peak_xua0
+let mids[2] = peak_xua1
+let mids[3] = peak_xub0
+let mids[4] = peak_xub1
+let mids[5] = peak_xub2
+let mids[6] = peak_xub3
+let thin_drain_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + peak_xub0 + peak_xub1 + peak_xub2 + peak_xub3)
 
 * C0 with the whole VPA on one of its three MIMs, the worst split of the DC
 let c0_swing = abs(v(xdut.drain) - v(xdut.xnet.ser) - v(vpa))

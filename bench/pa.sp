@@ -89,19 +89,21 @@ let vcas_low_ratio = vcas_lo/dvdd_avg
 * Both counts run over 14 cycles whose ends lie half a period from the edges being counted,
 * the drive's window shifted by its delay, so a window end never splits a pair.
 let thr = 0.5*dvdd_avg
-meas tran trf when v(rfin)=0 rise=1 from=$&t1
-meas tran tdr when v(xdut.drvm)=$&thr rise=1 from=$&trf
-let delay = tdr - trf
-let rf_lo = trf - period/2
-let rf_hi = rf_lo + 14*period
-let drv_lo = rf_lo + delay
-let drv_hi = rf_hi + delay
 let n = length(time)
 let hi_drv = v(xdut.drvm) gt thr
 let hi_rf = v(rfin) gt 0
 let rise_drv = hi_drv[1,n-1]*(1 - hi_drv[0,n-2])
 let rise_rf = hi_rf[1,n-1]*(1 - hi_rf[0,n-2])
 let t_edge = time[1,n-1]
+
+* first edges taken from the samples, since a meas from a time misses a crossing in its first step
+let trf = vecmin(t_edge + (1 - rise_rf*(t_edge ge t1)))
+let tdr = vecmin(t_edge + (1 - rise_drv*(t_edge ge trf)))
+let delay = tdr - trf
+let rf_lo = trf - period/2
+let rf_hi = rf_lo + 14*period
+let drv_lo = rf_lo + delay
+let drv_hi = rf_hi + delay
 let in_rf = (t_edge ge rf_lo)*(t_edge lt rf_hi)
 let in_drv = (t_edge ge drv_lo)*(t_edge lt drv_hi)
 let edges_drv = floor(mean(rise_drv*in_drv)*(n-1) + 0.5)

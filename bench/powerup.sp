@@ -35,15 +35,23 @@ if length(time) < 100
   quit 1
 end
 meas tran powerup_thick_peak_v max v(xdut.drain)
+* each unit's peak by name, so that a missing node leaves the figure undefined
+let peak_xum0 = vecmax(v(xdut.xcore.xum0.mid))
+let peak_xua0 = vecmax(v(xdut.xcore.xua0.mid))
+let peak_xua1 = vecmax(v(xdut.xcore.xua1.mid))
+let peak_xub0 = vecmax(v(xdut.xcore.xub0.mid))
+let peak_xub1 = vecmax(v(xdut.xcore.xub1.mid))
+let peak_xub2 = vecmax(v(xdut.xcore.xub2.mid))
+let peak_xub3 = vecmax(v(xdut.xcore.xub3.mid))
 let mids = vector(7)
-let mids[0] = vecmax(v(xdut.xcore.xum0.mid))
-let mids[1] = vecmax(v(xdut.xcore.xua0.mid))
-let mids[2] = vecmax(v(xdut.xcore.xua1.mid))
-let mids[3] = vecmax(v(xdut.xcore.xub0.mid))
-let mids[4] = vecmax(v(xdut.xcore.xub1.mid))
-let mids[5] = vecmax(v(xdut.xcore.xub2.mid))
-let mids[6] = vecmax(v(xdut.xcore.xub3.mid))
-let powerup_thin_peak_v = vecmax(mids)
+let mids[0] = peak_xum0
+let mids[1] = peak_xua0
+let mids[2] = peak_xua1
+let mids[3] = peak_xub0
+let mids[4] = peak_xub1
+let mids[5] = peak_xub2
+let mids[6] = peak_xub3
+let powerup_thin_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + peak_xub0 + peak_xub1 + peak_xub2 + peak_xub3)
 let ivpa = i(vivpa)
 meas tran idle_a avg ivpa from=380n to=400n
 let powerup_idle_vpa_ua = idle_a*1e6

@@ -27,6 +27,15 @@ let t_supply = -1
 let t_settled = -1
 meas tran t_supply when supply_ratio=0.9 rise=1
 meas tran t_settled when error=0.01 cross=last
+
+* A bias still drifting at the end has not settled within the run, so the end of the run
+* stands in for the settling time as a lower bound.
+let tail_span = -1
+meas tran tail_span pp bias from=1u to=1.3u
+if tail_span > 0.002
+  echo "note: the bias is still moving at the end of the run"
+  let t_settled = time[length(time) - 1]
+end
 if t_supply < 0 or t_settled < 0
   echo "error: a settling measurement did not run"
 else

@@ -71,6 +71,12 @@ Each block's benches were run once outside CI at four crossings of the specifica
 
 Power and efficiency are at VPA 1.8 V, and the drain peaks are over the whole burst at VPA 2.4 V. The runs were `signoff sim` of the startup, stability, pa and burst benches in a scratch copy whose corner list held only the crossing, so they are not repeated by CI.
 
+## Testbench measurements that known-answer tests caught
+The measurements in the testbenches are checked by pytest on fake circuits of ideal sources with known answers (tests/test_bench_measurements.py, tests/test_buffer_measurements.py). Three were wrong and have been mended.
+- cycle_slips counted edges in one fixed window, so an edge near either end could give a false slip. The counts now run over 14 cycles whose ends lie half a period from the edges. The first drive edge was then found with a meas from the first RFIN edge, which misses a crossing in its first time step, and a drive edge within about 2 ps of the RFIN edge counted as a slip. Both first edges are now taken from the samples.
+- The seven thin-drain peaks were gathered in a vector whose unfilled slots kept their index, so a missing unit node gave a number such as 6.0 V. Each peak now has its own name, and a missing node leaves the figure undefined.
+- settle_ns took the last sample as the final bias, so a bias still drifting at 1.3 us was reported as settled, at 606 ns in one test. A bias that moves more than 2 mV over the last 300 ns now reports the whole run after the 90% point, which is over the limit.
+
 ## Testbench traps
 - A `>` inside a `let` expression is read by ngspice as an output redirection, so the burst bench collects the seven thin drain peaks in an indexed vector.
 - A `{vdd}` parameter cannot be used inside `.control`, so thresholds are taken from waveforms normalised to DVDD.
