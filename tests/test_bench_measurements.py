@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,7 +24,6 @@ RDVDD = 0.5
 RVPA = 0.3
 RLOAD = 50.0
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 @dataclass
