@@ -25,7 +25,6 @@ RVPA = 0.3
 RLOAD = 50.0
 
 
-
 @dataclass
 class Run:
     returncode: int
