@@ -53,7 +53,7 @@ EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for
 
 ## Results
 
-The figures come from `signoff run signoff/louvra.toml` on commit 435753b, 2026-12-23, on the schematic netlists at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold). Rows are at VPA 1.8 V, 0 dBm in and code 11 unless stated.
+The figures come from `signoff run signoff/louvra.toml` on commit 75ccdb6, 2026-12-23, on the schematic netlists at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold). Rows are at VPA 1.8 V, 0 dBm in and code 11 unless stated.
 
 | Row | Limit | Result |
 |---|---|---|
@@ -72,7 +72,7 @@ The figures come from `signoff run signoff/louvra.toml` on commit 435753b, 2026-
 | Buffer bias settling from power-up | at most 1000 ns | 14.3 ns (ss_cold) |
 | Model against transistors, drain efficiency | at most 4 points | not built yet |
 | Stretch: drain efficiency at tt | at least 55% | 65.5% (schematic, not extracted) |
-| Stretch: harmonics at tt | at most -30 dBc | -56.3 dBc and -48.0 dBc |
+| Stretch: harmonics at tt | at most -30 dBc | -56.5 dBc and -47.9 dBc |
 
 | Row | Limit | Result |
 |---|---|---|
