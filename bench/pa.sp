@@ -3,7 +3,6 @@ Louvra steady-state power, efficiency and harmonics
 
 .param f0=915e6
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
-.param tstop=120n
 .param pset0=1 pset1=1
 
 * host supplies: source resistance, bond wire and the chip's own decoupling

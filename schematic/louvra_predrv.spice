@@ -1,6 +1,6 @@
 * louvra_predrv: gating and tapered drive for the main switch and the two slices
 
-* DRV = EN and not (IN and P), through a taper whose last inverter is sized by K
+* DRV = EN and not (IN and P), through a taper whose last inverter is sized by wn3 and wp3
 .subckt louvra_predrv_lane IN EN P DRV DVDD VSS wn3=2.2 wp3=5.5
 * gating
 XNA1 A IN DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
