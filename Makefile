@@ -2,14 +2,58 @@
 
 CONFIG := signoff/louvra.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 
-.PHONY: sim pa burst startup stability powerup loadpull plots test tools pytest signoff pending clean
+.PHONY: sim pa burst startup stability powerup core mismatch layout layout-plot loadpull plots test tools pytest signoff pending clean
 
 sim: pa
 
-pa burst startup stability powerup:
+pa burst startup stability powerup: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+core: layout
+	signoff sim signoff/louvra_core.toml core --corner $(CORNER)
+
+# the drawn switch core, from the kit's device generators, and its C-only extraction
+# Magic keeps going after a Tcl error in batch mode, so each log is searched and each output must exist.
+# The extraction's fingers are merged into one device each, which simulates as the schematic's nf
+# does and takes about a third of the time of one device a finger.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/louvra_core.tcl \
+		</dev/null >magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@if grep -qiE '^error|error:|invalid command' build/layout/magic.log || \
+		! test -s build/layout/louvra_core.gds; then \
+		cat build/layout/magic.log; echo "layout: Magic did not build louvra_core"; exit 1; fi
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+		</dev/null >extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@if grep -qiE '^error|error:|invalid command' build/layout/extract.log || \
+		! test -s build/layout/louvra_core_flat.spice; then \
+		cat build/layout/extract.log; echo "layout: Magic did not extract louvra_core"; exit 1; fi
+	$(PYTHON) scripts/merge_fingers.py build/layout/louvra_core_flat.spice --cell louvra_core \
+		--out build/layout/louvra_core_pex.spice
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/louvra_core.gds --out doc/louvra_core_layout.png \
+		--width 1000 --height 640
+
+# fixed-seed mismatch samples, too long for CI
+# The stability and startup rows are sampled only in the mismatch configuration. A failed
+# simulation does not stop the target, because the summary counts missing samples as failures.
+MISMATCH_CONFIG := mismatch/louvra_mismatch.toml
+SAMPLES ?= 30
+JOBS ?= 3
+
+mismatch: layout
+	-signoff sim $(MISMATCH_CONFIG) burst --corner tt --samples $(SAMPLES) -j $(JOBS) \
+		--out build/mismatch/burst
+	-signoff sim $(MISMATCH_CONFIG) stability startup --corner ss_cold,ff_cold \
+		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch/buffer
+	$(PYTHON) scripts/mismatch_summary.py --config $(MISMATCH_CONFIG) --samples $(SAMPLES) \
+		build/mismatch/burst build/mismatch/buffer
 
 # fundamental load sweep at the drain for the high-frequency chart, at tt
 loadpull:
@@ -28,13 +72,17 @@ tools:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, the locked limits being included rather than run
+signoff: layout
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: tools pytest signoff pending
+test: tools pytest layout signoff pending
 
 clean:
 	rm -rf build

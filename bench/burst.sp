@@ -4,17 +4,9 @@ Louvra burst: drain stress and supply current through every state change
 .param f0=915e6
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 
-* host supplies: source resistance, bond wire and the chip's own decoupling
+* host supplies
 VDVDD DVDD_SRC 0 {vdd}
-RDVDD DVDD_SRC DVDD_BUS 0.5
-LDVDD DVDD_BUS DVDD_DEC 1n
-CDVDD DVDD_DEC 0 200p
-VIDVDD DVDD_DEC DVDD 0
-VVPA VPA_SRC 0 {vpa}
-RVPA VPA_SRC VPA_BUS 0.3
-LVPA VPA_BUS VPA_DEC 1n
-CVPA VPA_DEC 0 1n
-VIVPA VPA_DEC VPA 0
+.include bench/supplies.inc
 
 * carrier envelope, edges of 1 ns
 * on until 400 ns, a 40 ns gap, a long gap from 520 ns to 1020 ns so that the buffer bias
@@ -46,13 +38,13 @@ end
 * peaks over the whole run
 meas tran thick_drain_peak_v max v(xdut.drain)
 * each unit's peak by name, so that a missing node leaves the figure undefined
-let peak_xum0 = vecmax(v(xdut.xcore.xum0.mid))
-let peak_xua0 = vecmax(v(xdut.xcore.xua0.mid))
-let peak_xua1 = vecmax(v(xdut.xcore.xua1.mid))
-let peak_xub0 = vecmax(v(xdut.xcore.xub0.mid))
-let peak_xub1 = vecmax(v(xdut.xcore.xub1.mid))
-let peak_xub2 = vecmax(v(xdut.xcore.xub2.mid))
-let peak_xub3 = vecmax(v(xdut.xcore.xub3.mid))
+let peak_xum0 = vecmax(v(xdut.xcore.xum0_mid))
+let peak_xua0 = vecmax(v(xdut.xcore.xua0_mid))
+let peak_xua1 = vecmax(v(xdut.xcore.xua1_mid))
+let peak_xub0 = vecmax(v(xdut.xcore.xub0_mid))
+let peak_xub1 = vecmax(v(xdut.xcore.xub1_mid))
+let peak_xub2 = vecmax(v(xdut.xcore.xub2_mid))
+let peak_xub3 = vecmax(v(xdut.xcore.xub3_mid))
 let mids = vector(7)
 let mids[0] = peak_xum0
 let mids[1] = peak_xua0

@@ -5,17 +5,9 @@ Louvra steady-state power, efficiency and harmonics
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 .param pset0=1 pset1=1
 
-* host supplies: source resistance, bond wire and the chip's own decoupling
+* host supplies
 VDVDD DVDD_SRC 0 {vdd}
-RDVDD DVDD_SRC DVDD_BUS 0.5
-LDVDD DVDD_BUS DVDD_DEC 1n
-CDVDD DVDD_DEC 0 200p
-VIDVDD DVDD_DEC DVDD 0
-VVPA VPA_SRC 0 {vpa}
-RVPA VPA_SRC VPA_BUS 0.3
-LVPA VPA_BUS VPA_DEC 1n
-CVPA VPA_DEC 0 1n
-VIVPA VPA_DEC VPA 0
+.include bench/supplies.inc
 
 * 50 ohm generator and load
 VRF EMF 0 SIN(0 {vin_peak} {f0})

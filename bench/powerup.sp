@@ -6,15 +6,7 @@ Louvra power-up with EN tied to DVDD
 
 * DVDD ramps in 50 ns after VPA is up, EN tied to it
 VDVDD DVDD_SRC 0 PWL(0 0 10n 0 60n {vdd})
-RDVDD DVDD_SRC DVDD_BUS 0.5
-LDVDD DVDD_BUS DVDD_DEC 1n
-CDVDD DVDD_DEC 0 200p
-VIDVDD DVDD_DEC DVDD 0
-VVPA VPA_SRC 0 {vpa}
-RVPA VPA_SRC VPA_BUS 0.3
-LVPA VPA_BUS VPA_DEC 1n
-CVPA VPA_DEC 0 1n
-VIVPA VPA_DEC VPA 0
+.include bench/supplies.inc
 
 * no carrier until 400 ns
 VENV ENV 0 PWL(0 0 400n 0 401n 1)
@@ -36,13 +28,13 @@ if length(time) < 100
 end
 meas tran powerup_thick_peak_v max v(xdut.drain)
 * each unit's peak by name, so that a missing node leaves the figure undefined
-let peak_xum0 = vecmax(v(xdut.xcore.xum0.mid))
-let peak_xua0 = vecmax(v(xdut.xcore.xua0.mid))
-let peak_xua1 = vecmax(v(xdut.xcore.xua1.mid))
-let peak_xub0 = vecmax(v(xdut.xcore.xub0.mid))
-let peak_xub1 = vecmax(v(xdut.xcore.xub1.mid))
-let peak_xub2 = vecmax(v(xdut.xcore.xub2.mid))
-let peak_xub3 = vecmax(v(xdut.xcore.xub3.mid))
+let peak_xum0 = vecmax(v(xdut.xcore.xum0_mid))
+let peak_xua0 = vecmax(v(xdut.xcore.xua0_mid))
+let peak_xua1 = vecmax(v(xdut.xcore.xua1_mid))
+let peak_xub0 = vecmax(v(xdut.xcore.xub0_mid))
+let peak_xub1 = vecmax(v(xdut.xcore.xub1_mid))
+let peak_xub2 = vecmax(v(xdut.xcore.xub2_mid))
+let peak_xub3 = vecmax(v(xdut.xcore.xub3_mid))
 let mids = vector(7)
 let mids[0] = peak_xum0
 let mids[1] = peak_xua0

@@ -129,3 +129,60 @@ design.
      - The bias block's enable ENI falls with EN but rises only after VCAS has fallen below about
        0.55 V. A 2 ns EN pulse had given 12.8 V on the drain before the fix.
      - burst: 2 ns EN low pulse at 1150 ns; thick_drain_stress
+
+Third review
+------------
+
+The third review looked at the circuit as it stands after the second review, case by case.
+Each case was answered with the shortest run that shows it, and the runs are recorded in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - #
+     - Case
+     - Sev
+     - Fix or outcome
+     - Covered by
+   * - 1
+     - PSET changed while EN is high. A step from 11 to 00 leaves the one-unit main to sink the
+       tank current, and a step back switches six units on at an arbitrary drain voltage. No
+       testbench moved PSET while transmitting.
+     - M
+     - Already handled by the circuit, and now covered. Four steps each way at quarter-period
+       phases raise the thick drain peak by 0.2 V to 0.5 V over the steady one, to 8.20 V at
+       ff_cold, and the thin peak stays at 1.06 V or less. PSET may change at any time.
+     - pset: pset_thick_stress, pset_thin_stress at every corner
+   * - 2
+     - The testbenches assumed 200 pF on DVDD and 1 nF on VPA at the pins, and the macro
+       contains neither.
+     - M
+     - Fixed. The datasheet requires 100 pF on DVDD and 200 pF on VPA, each within 0.3 nH of
+       its pin, set by the DVDD ringing against the thin devices' 1.98 V. Every testbench now
+       models exactly that minimum.
+     - pa, burst, powerup and pset through the shared supply lines; pa rows at every corner
+   * - 3
+     - VCAS was read to dip to about 0.92 DVDD during conduction at VPA 2.4 V, and to take about
+       370 ns (480 ns at the high resistor and capacitor corners) to reach 0.95 DVDD after ENI
+       rises.
+     - M
+     - The dip is confirmed (0.920 to 0.929 DVDD) and already handled, since the switch is
+       sized at that VCAS. The ramp is 414 ns at tt and 524 ns at ss_hot. It is now stated in
+       the datasheet with what sets it, and the output is within 1 dB after 159 ns and 267 ns.
+     - pa prints vcas_low_ratio; ramp run recorded in the design notes, not in CI
+   * - 4
+     - A disabled slice's thick device conducts in reverse when the drain dips below its MID,
+       in codes 01, 10 and 00.
+     - M
+     - Still open. It costs 2.9 points of drain efficiency at code 01, 1.7 points at code 10
+       and nothing measurable at code 00 (tt, VPA 1.8 V). No row is at risk. A VCAS per slice,
+       pulled low while the slice is disabled, would remove it.
+     - pa: power_code_00, power_code_01, power_code_10 include the loss
+   * - 5
+     - The enable latch and the 1/2/4 split have now been reviewed by reading the netlists and
+       testbenches, with no simulation in that review.
+     - M
+     - No fault found.
+     - burst: 2 ns EN low pulse, EN rise with no carrier; pa: power-code rows

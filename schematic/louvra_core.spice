@@ -11,9 +11,6 @@ XMEN G EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMT MID G VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9
 * thick cascode, 144 um for about 32 ohm a unit at VCAS 1.71 V and 14 mA of saturation current
 XMC DRAIN VCAS MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=144 l=0.5 nf=8 ad=43.2 as=54 pd=149 ps=186
-* estimated wire loads
-CWG G VSS 6f
-CWM MID VSS 8f
 .ends louvra_core_unit
 
 .subckt louvra_core DRVM DRV0 DRV1 EN VCAS DRAIN DVDD VSS
@@ -27,10 +24,4 @@ XUB0 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
 XUB1 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
 XUB2 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
 XUB3 DRV1 EN VCAS DRAIN DVDD VSS louvra_core_unit
-* estimated wire loads: drain bus on upper metal, VCAS and drive lines across the row
-CWD DRAIN VSS 40f
-CWV VCAS VSS 30f
-CWDM DRVM VSS 4f
-CWD0 DRV0 VSS 7f
-CWD1 DRV1 VSS 12f
 .ends louvra_core

@@ -10,11 +10,13 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 INCLUDE = ".include schematic/louvra.spice"
-SPICEINIT = """set num_threads=1
+# The benches include shared netlist lines by a path from the project's root, as under signoff.
+SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
 F0 = 915e6
@@ -252,7 +254,7 @@ def test_burst_without_series_node(tmp_path):
     assert_no_figure(run, ["c0_mim_peak_v"])
 
 
-@pytest.mark.parametrize("unit", ["XUM0", "XUB3"])
+@pytest.mark.parametrize("unit", ["VXUM0", "VXUB3"])
 def test_burst_without_unit(tmp_path, unit):
     fake = fake_text("burst", remove=unit)
     run = burst_run(tmp_path, [1.62] + LOWER_PEAKS, fake)
@@ -280,7 +282,7 @@ def test_powerup_figures(tmp_path):
 
 
 def test_powerup_without_unit(tmp_path):
-    run = powerup_run(tmp_path, fake_text("powerup", remove="XUA1"))
+    run = powerup_run(tmp_path, fake_text("powerup", remove="VXUA1"))
     assert_no_figure(run, ["powerup_thin_peak_v"])
 
 

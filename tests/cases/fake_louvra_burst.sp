@@ -23,17 +23,14 @@ VSWING swing VSS PWL(0 0 200n 0 210n {swing_high} 220n 0 900n 0 910n {swing_low}
 BSER ser VSS V = v(drain) - v(VPA) - v(swing)
 .ends
 
+* the extracted core is flat, so each unit's thin drain is a net of the core named after it
+* thin drains at 0.9 V, each with a pulse to its peak
 .subckt fake_core VSS
-XUM0 VSS fake_unit peak={peak_m0} at=100n
-XUA0 VSS fake_unit peak={peak_a0} at=300n
-XUA1 VSS fake_unit peak={peak_a1} at=500n
-XUB0 VSS fake_unit peak={peak_b0} at=700n
-XUB1 VSS fake_unit peak={peak_b1} at=900n
-XUB2 VSS fake_unit peak={peak_b2} at=1100n
-XUB3 VSS fake_unit peak={peak_b3} at=1300n
-.ends
-
-* thin drain of one unit, 0.9 V with a pulse to its peak
-.subckt fake_unit VSS peak=1 at=100n
-VMID mid VSS PWL(0 0.9 {at} 0.9 {at+5n} {peak} {at+10n} 0.9)
+VXUM0 xum0_mid VSS PWL(0 0.9 100n 0.9 105n {peak_m0} 110n 0.9)
+VXUA0 xua0_mid VSS PWL(0 0.9 300n 0.9 305n {peak_a0} 310n 0.9)
+VXUA1 xua1_mid VSS PWL(0 0.9 500n 0.9 505n {peak_a1} 510n 0.9)
+VXUB0 xub0_mid VSS PWL(0 0.9 700n 0.9 705n {peak_b0} 710n 0.9)
+VXUB1 xub1_mid VSS PWL(0 0.9 900n 0.9 905n {peak_b1} 910n 0.9)
+VXUB2 xub2_mid VSS PWL(0 0.9 1100n 0.9 1105n {peak_b2} 1110n 0.9)
+VXUB3 xub3_mid VSS PWL(0 0.9 1300n 0.9 1305n {peak_b3} 1310n 0.9)
 .ends

@@ -14,17 +14,14 @@ VDRAIN drain VSS PWL(0 {vpa} 35n {vpa} 40n {drain_peak} 45n {vpa})
 XCORE VSS fake_core
 .ends
 
+* the extracted core is flat, so each unit's thin drain is a net of the core named after it
+* thin drains at 0.9 V, each with a pulse to its peak
 .subckt fake_core VSS
-XUM0 VSS fake_unit peak={peak_m0} at=20n
-XUA0 VSS fake_unit peak={peak_a0} at=70n
-XUA1 VSS fake_unit peak={peak_a1} at=120n
-XUB0 VSS fake_unit peak={peak_b0} at=170n
-XUB1 VSS fake_unit peak={peak_b1} at=220n
-XUB2 VSS fake_unit peak={peak_b2} at=270n
-XUB3 VSS fake_unit peak={peak_b3} at=320n
-.ends
-
-* thin drain of one unit, 0.9 V with a pulse to its peak
-.subckt fake_unit VSS peak=1 at=20n
-VMID mid VSS PWL(0 0.9 {at} 0.9 {at+5n} {peak} {at+10n} 0.9)
+VXUM0 xum0_mid VSS PWL(0 0.9 20n 0.9 25n {peak_m0} 30n 0.9)
+VXUA0 xua0_mid VSS PWL(0 0.9 70n 0.9 75n {peak_a0} 80n 0.9)
+VXUA1 xua1_mid VSS PWL(0 0.9 120n 0.9 125n {peak_a1} 130n 0.9)
+VXUB0 xub0_mid VSS PWL(0 0.9 170n 0.9 175n {peak_b0} 180n 0.9)
+VXUB1 xub1_mid VSS PWL(0 0.9 220n 0.9 225n {peak_b1} 230n 0.9)
+VXUB2 xub2_mid VSS PWL(0 0.9 270n 0.9 275n {peak_b2} 280n 0.9)
+VXUB3 xub3_mid VSS PWL(0 0.9 320n 0.9 325n {peak_b3} 330n 0.9)
 .ends

@@ -45,11 +45,37 @@ The network passes 84% of the drain-plane power to the load, by calculation at f
 
 Temperature is -40 C to 85 C, and there is no trim.
 
+PSET1 and PSET0 may change at any time, also while the PA transmits, and need no latch or resynchronisation to the carrier. The pset testbench steps the code from 11 to 00 and back at four carrier phases a quarter period apart. Each step back to 11 overshoots the drain for a few nanoseconds while the choke and tank current build up again, by at most 0.5 V over the steady peak, and both drains stay within their limits at every corner.
+
+## Supplies and decoupling
+
+The macro contains no supply decoupling, so the integrator must place a capacitor to VSS at each supply pin, with no more than the listed inductance between the capacitor and the pin. The testbenches model exactly this minimum, behind the listed host source and a 1 nH bond wire, so CI checks every row with it.
+
+| Pin | Capacitance to VSS | Inductance to the pin | Host source in the testbenches |
+|---|---|---|---|
+| DVDD | at least 100 pF | at most 0.3 nH | 0.5 ohm and 1 nH |
+| VPA | at least 200 pF | at most 0.3 nH | 0.3 ohm and 1 nH |
+
+The lead inductance sets the DVDD limit. The last stages draw their current in edges of about 50 ps, and behind 0.3 nH the DVDD pin rings by 164 mV peak to peak at ff_cold and VPA 2.4 V, up to 1.94 V. Behind 0.6 nH the ringing at tt doubles to 199 mV, which at ff_cold would take the thin devices past 1.98 V. The capacitance matters less, as long as the bond wire resonates with it well below the carrier (30 pF behind 1 nH resonates near 915 MHz and more than doubles the ringing). The choke passes little carrier current, so VPA needs only enough capacitance to hold the current steps at the EN edges.
+
 ## Enable
 
 EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. After EN rises, VCAS charges through the divider and the output ramps up with it.
 
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up bench holds both drains within their limits at every corner.
+
+## Enable and power ramp
+
+ENI follows EN up within half a nanosecond and the switch starts at once, but VCAS starts from VSS and charges through the divider. Its time constant is roughly the two divider resistors in parallel times the capacitance on VCAS (22 pF of MIM plus the thick gates), tau = (R_upper || R_lower) C. VCAS settles at 0.959 DVDD, so reaching 0.95 DVDD takes about 4.7 tau. The table gives the times from ENI rising, without a carrier, at VPA 2.4 V.
+
+| Corner | tau | VCAS at 0.90 DVDD | VCAS at 0.95 DVDD |
+|---|---|---|---|
+| tt | 89 ns | 247 ns | 414 ns |
+| ss_hot | 113 ns | 313 ns | 524 ns |
+| ss_cold | 108 ns | 300 ns | 506 ns |
+| ff_cold | 69 ns | 190 ns | 319 ns |
+
+The slow corners are slow because their resistors and MIM are both at the high end. The output power follows VCAS, and comes within 1 dB of its final value after about 2 tau. With the carrier present at VPA 2.4 V, RFOUT is within 1 dB after 159 ns and within 0.2 dB after 242 ns at tt, and after 267 ns and 399 ns at ss_hot. A burst should therefore start its data about 400 ns after EN rises, or 300 ns if 1 dB of power ramp is acceptable. While the switch conducts, the thick gates pull VCAS down by the ripple, to 0.920 DVDD to 0.929 DVDD at VPA 2.4 V over the four corners, and the switch was sized for VCAS at that level.
 
 ## Results
 

@@ -82,5 +82,58 @@ The measurements in the testbenches are checked by pytest on fake circuits of id
 - A `{vdd}` parameter cannot be used inside `.control`, so thresholds are taken from waveforms normalised to DVDD.
 - A sine source never stops, so the burst gates its carrier with a behavioural source and a PWL envelope.
 
+## PSET stepped while transmitting
+No testbench moved PSET while EN was high, although a step from 11 to 00 leaves the one-unit main to sink the tank current, and a step back switches the other six units on at an arbitrary drain voltage. The pset testbench now steps both pins through 200 ohm with 100 ps edges, from 11 to 00 and back, every 10 1/8 carrier cycles from 60 ns, so the four steps each way fall a quarter period apart on the carrier. `signoff sim signoff/louvra.toml pset --corner tt,ss_hot,ss_cold,ff_cold` at VPA 2.4 V gave these peaks, with the supply decoupling of the next entry.
+
+| Corner | steady drain peak (V) | after 11 to 00 (V) | after 00 to 11 (V) | thin drain peak (V) |
+|---|---|---|---|---|
+| tt | 7.45 | 7.52 | 7.76 | 1.04 |
+| ss_hot | 6.88 | 7.15 | 7.37 | 1.00 |
+| ss_cold | 7.23 | 7.47 | 7.52 | 0.81 |
+| ff_cold | 7.99 | 8.00 | 8.20 | 1.06 |
+
+A scratch copy at tt that wrote the waveforms shows where the peaks come from. The step down raises the drain in the first cycles after it, by 0.07 V at tt and up to 0.27 V at ss_hot. The step back is the worse one, and its peak comes 4 ns to 5 ns after the step, when the choke and tank current overshoot on their way back to the code 11 level, so it depends little on the carrier phase (7.58 V to 7.79 V over the four phases). The thin drains stay where the cascode holds them. PSET may therefore change at any time, and the pins need no latch. One run takes about 35 s of CPU time for 148 ns.
+
+## Supply decoupling at the pins
+The testbenches had 200 pF on DVDD and 1 nF on VPA right at the pins, which the macro does not contain. We ran the pa testbench at tt and VPA 2.4 V from a scratch copy with smaller capacitors, each behind a lead inductance to the pin, and with the ripple at the pins added to the figures.
+
+| DVDD decoupling | VPA decoupling | DVDD ripple (mV p-p) | VPA ripple (mV p-p) | pout (dBm) | drain eff. (%) | total eff. (%) |
+|---|---|---|---|---|---|---|
+| 200 pF at the pin | 1 nF at the pin | 4.6 | 2.1 | 13.89 | 65.80 | 60.49 |
+| 200 pF behind 0.3 nH | 1 nF behind 0.3 nH | 101 | 20.5 | 13.87 | 65.80 | 60.48 |
+| 100 pF behind 0.3 nH | 200 pF behind 0.3 nH | 98 | 14.3 | 13.88 | 65.80 | 60.49 |
+| 50 pF behind 0.3 nH | 100 pF behind 0.3 nH | 88 | 13.7 | 13.91 | 65.80 | 60.53 |
+| 30 pF behind 0.3 nH | 50 pF behind 0.3 nH | 233 | 81 | 13.88 | 65.76 | 60.44 |
+| 100 pF behind 0.6 nH | 200 pF behind 0.6 nH | 199 | 35 | 13.85 | 65.80 | 60.49 |
+
+The figures hardly move, and no cycle slipped. What changes is the DVDD ringing, which the lead inductance sets (the last stages draw their current in 50 ps edges), and which grows again when the bond wire resonates with the capacitor near the carrier (1 nH with 30 pF). Behind 0.6 nH DVDD reached 1.89 V at tt, which at ff_cold would take the thin devices past 1.98 V. We therefore set the minimum at 100 pF on DVDD and 200 pF on VPA, each within 0.3 nH of its pin, and the testbenches now model exactly that through one shared file of supply lines. At ff_cold and VPA 2.4 V the DVDD pin then rings by 164 mV peak to peak, up to 1.94 V.
+
+`signoff sim signoff/louvra.toml pa --corner tt,ss_hot,ss_cold,ff_cold` with the minimum held every locked pa row: 11.09 dBm (ss_hot) to 11.99 dBm, 11.49 dBm at tt, no slips, drain efficiency 60.6% (ss_hot) to 69.4%, total efficiency 53.3% to 59.9%, supply power at most 43.6 mW (ff_cold, VPA 2.4 V) and 40.4 mW at tt, H2 -40.5 dBc (ff_cold) or lower and H3 -44.6 dBc (ss_cold) or lower. The power codes at tt gave 3.06, 9.72 and 11.00 dBm. `signoff sim signoff/louvra.toml burst powerup --corner tt,ss_hot,ss_cold,ff_cold --samples 0` held every stress and current row as well: the thick drain peaked at 8.89 V over a burst and 8.43 V at power-up (ff_cold), the thin drain at 1.21 V (tt) and 1.13 V, one C0 MIM at 4.19 V (ff_cold, up from 4.13 V), and the VPA current was 0.11 uA idle and 0.021 uA with EN low. The mismatch samples were not rerun.
+
+## VCAS dip and enable ramp
+The pa testbench prints VCAS at its lowest over the window against DVDD. With the minimum decoupling at VPA 2.4 V it is 0.923 DVDD at tt, 0.927 at ss_hot, 0.929 at ss_cold and 0.920 at ff_cold, so VCAS does dip to about 0.92 DVDD while the switch conducts. Its mean stays at 0.959 DVDD.
+
+For the ramp we ran the EN rise of the burst testbench from a scratch deck at VPA 2.4 V for 900 ns, once without a carrier at every corner and once with it at tt and ss_hot, and took the times from ENI rising. ENI rose 0.4 ns after EN.
+
+| Corner | tau (63%) | VCAS at 0.90 DVDD | VCAS at 0.95 DVDD | RFOUT within 1 dB | RFOUT within 0.2 dB |
+|---|---|---|---|---|---|
+| tt | 89 ns | 247 ns | 414 ns | 159 ns | 242 ns |
+| ss_hot | 113 ns | 313 ns | 524 ns | 267 ns | 399 ns |
+| ss_cold | 108 ns | 300 ns | 506 ns | not run | not run |
+| ff_cold | 69 ns | 190 ns | 319 ns | not run | not run |
+
+VCAS takes about 410 ns at tt and about 520 ns at the high resistor and capacitor corners to reach 0.95 DVDD, some 10% longer than the earlier estimate of 370 ns and 480 ns. Because VCAS settles only 0.9% above 0.95 DVDD, that time is 4.7 tau and moves a lot with the final value. With the carrier, the cycle average of VCAS reaches 0.95 DVDD at 421 ns at tt and 531 ns at ss_hot, while its ripple peaks touch it at 261 ns and 352 ns. The output power is the better measure of the ramp. It comes within 1 dB of its final value after about 2 tau, and the datasheet gives the table.
+
+## Reverse conduction in disabled slices
+In codes 01, 10 and 00 the thin devices of a disabled slice are off, and their MID node floats near VCAS minus a threshold. When the drain dips below it, the thick device conducts in reverse and discharges MID, which it recharges from the drain on the next rise. We measured the cost at tt and VPA 1.8 V with the pa testbench on a scratch copy of the core that has a 0 V source in each unit's drain lead, taking the mean of v(drain) times that current over the 16 cycles. A second scratch copy tied the thick gates of the disabled units to VSS, which removes the reverse conduction and shows what it costs in efficiency.
+
+| Code | disabled units | power in each (uW) | in all (uW) | share of VPA power | drain eff. (%) | with disabled thick gates on VSS (%) |
+|---|---|---|---|---|---|---|
+| 00 | 6 | 1.0 | 6.2 | 0.08% | 26.7 | not run |
+| 01 | 4 | 141 | 564 | 3.3% | 54.8 | 57.7 |
+| 10 | 2 | 190 | 380 | 1.9% | 62.4 | 64.1 |
+
+In code 01 the MID of a disabled unit swings from 0.31 V to 0.91 V every cycle. In code 00 the drain only falls to 0.88 V, just below MID at about 1.02 V, so almost nothing flows. The loss costs 2.9 points of drain efficiency at code 01 and 1.7 points at code 10 (the output power moves by 0.13 dB and 0.03 dB). No row is at risk, because the efficiency rows are at code 11 and the power-code rows already include the loss. Removing it would take a VCAS per slice that is pulled low while the slice is disabled, which we leave for a later revision.
+
 ## Run times
-One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute.
+One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s.
