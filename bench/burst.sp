@@ -36,7 +36,7 @@ if length(time) < 100
 end
 
 * peaks over the whole run
-meas tran thick_drain_peak_v max v(xdut.drain)
+let thick_drain_peak_v = vecmax(v(xdut.drain))
 * each unit's peak by name, so that a missing node leaves the figure undefined
 let peak_xum0 = vecmax(v(xdut.xcore.xum0_mid))
 let peak_xua0 = vecmax(v(xdut.xcore.xua0_mid))

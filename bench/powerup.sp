@@ -26,7 +26,7 @@ if length(time) < 100
   echo "powerup: transient did not complete"
   quit 1
 end
-meas tran powerup_thick_peak_v max v(xdut.drain)
+let powerup_thick_peak_v = vecmax(v(xdut.drain))
 * each unit's peak by name, so that a missing node leaves the figure undefined
 let peak_xum0 = vecmax(v(xdut.xcore.xum0_mid))
 let peak_xua0 = vecmax(v(xdut.xcore.xua0_mid))

@@ -51,7 +51,8 @@ end
 let before = time lt t0
 let after = 1 - before
 let slot = floor((time - t0)/gap)
-let down = after*(1 - slot + 2*floor(slot/2))
+* the last sample lands in slot 8, which still belongs to the last step up
+let down = after*(1 - slot + 2*floor(slot/2))*(slot lt 8)
 let up = after - down
 let steady_drain_peak_v = vecmax(v(xdut.drain)*before)
 let thick_drain_peak_v = vecmax(v(xdut.drain)*after)

@@ -1,4 +1,4 @@
-* louvra_bias: cascode gate bias at 0.95 DVDD, with the enable that the switch and predriver follow
+* louvra_bias: cascode gate bias at 0.96 DVDD, with the enable that the switch and predriver follow
 
 * ENI follows EN down at once, but rises only once VCAS has fallen below about 0.55 V since EN
 * last fell. A short EN low pulse therefore cannot release the switch while the thick devices

@@ -20,7 +20,7 @@ RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core                 choke
 |---|---|---|
 | louvra_inbuf | schematic/louvra_inbuf.spice | coupling MIM, self-biased inverter with res_high_po feedback, squaring stage that rests low |
 | louvra_predrv | schematic/louvra_predrv.spice | three tapered lanes gated by ENI and PSET |
-| louvra_core | schematic/louvra_core.spice | last stage and cascode switch, main of 1 unit, slices of 2 and 4 |
+| louvra_core | schematic/louvra_core.spice, layout/louvra_core.tcl | last stage and cascode switch, main of 1 unit, slices of 2 and 4, drawn and extracted |
 | louvra_bias | schematic/louvra_bias.spice | VCAS divider at 0.96 DVDD with 22 pF, discharge, enable latch giving ENI |
 | louvra_network | schematic/louvra_network.spice | choke, series tank, L-section with a 2f0 trap, Q-20 inductor models |
 | louvra | schematic/louvra.spice | top level, included by the testbenches |
@@ -63,6 +63,11 @@ Open items stand in signoff/pending: the model and its bench, the drawn core, th
 
 ## Use
 
-`make sim` runs the pa testbench at tt and prints its figures. `make test` runs what CI runs: the pytest tests, `signoff run signoff/louvra.toml` and the pending list. Other targets are `make pa`, `make burst`, `make startup`, `make stability` and `make powerup` (one testbench at `CORNER`, tt by default), `make loadpull` (the chart sweep) and `make plots`.
+`make layout` draws the switch core with Magic from layout/louvra_core.tcl and extracts it into build/layout, and every simulation target builds it first. `make sim` runs the pa testbench at tt and prints its figures. `make test` runs what CI runs: the pytest tests, the layout, `signoff run` on every configuration in signoff/ and the pending list. Other targets are `make pa`, `make burst`, `make startup`, `make stability`, `make powerup` and `make pset` (one testbench at `CORNER`, tt by default), `make core` (the core's own testbench), `make mismatch` (30 fixed-seed mismatch samples, too long for CI), `make loadpull` (the chart sweep), `make plots` and `make layout-plot` (the layout picture in doc/, which needs KLayout's Python module in `PYTHON_EXE`).
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/louvra.toml | models | every row of the specification and the project's own, on the schematics with the drawn core extracted |
+| signoff/louvra_core.toml | analog | the drawn core alone: DRC, LVS, extraction, on-resistance and drain capacitance |
 
 The required tools are ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, scikit-rf and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -2,19 +2,27 @@
 
 Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130. It delivers 10 dBm into 50 ohms from a PA supply that sags from 2.4 V to 1.8 V over the life of the cell. The circuit is the shunt-C, series-tuned Class E stage of Sokal, and its switch is a cascode: a thin nfet_01v8 switches, and a thick nfet_g5v0d10v5 above it, with its gate (VCAS) near DVDD, takes the drain swing.
 
-Every figure here comes from the schematic netlists, with estimated wire loads and junction areas. The switch core is not drawn yet, so no figure is from an extracted layout.
+The switch core (the last drive stage and the cascode switch) is drawn and simulated as extracted, with capacitance only. The other blocks are simulated from their schematics, with estimated wire loads and junction areas. Each figure says which it comes from.
 
 ## How it works
 
 The carrier enters through a coupling MIM into a self-biased inverter whose res_high_po feedback resistor holds it at its own trip point. A squaring stage trips about 0.2 V above that point, so without a carrier its output S rests low and the switch stays open. Two inverters with opposite skews bring the duty cycle back to about 50% when the carrier is present. A tapered predriver lane for the main unit and one for each power slice gates S with the internal enable ENI and the slice's PSET pin. The last inverter of each switch unit sits beside its switch, together with a small PMOS that pulls the thin gate high whenever ENI is low.
 
-The switch has 7 units, each a 48 um thin device under a 144 um thick one. The main is 1 unit and the slices are 2 and 4 units, so the low power codes are limited by the switch current. At tt the whole switch is 6.6 ohm and its drain capacitance is 0.55 pF at 1.8 V (2.9 pF below 0.5 V, where the thick device conducts).
+The switch has 7 units, each a 48 um thin device under a 144 um thick one. The main is 1 unit and the slices are 2 and 4 units, so the low power codes are limited by the switch current. At tt the whole switch is 6.6 ohm and its drain capacitance at 1.8 V is 0.61 pF on the extracted core (0.55 pF on the schematic, which the network was tuned to). Below 0.5 V, where the thick device conducts, it is 2.9 pF on the schematic.
 
 The stage runs above its maximum Class E frequency, because the cascode's own drain capacitance is more than the 0.17 pF that the ideal design at this power wants. It is therefore tuned from the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the intrinsic switch was swept in magnitude and phase on the transistors at tt (doc/loadpull.png, made by `make loadpull`). The point chosen is |Z1| = 175 ohm at 20 degrees. It gives 77% switch efficiency at 16.6 mW, which is less power than the chart's maximum of 27.7 mW at 60 ohm, because the maximum would overrun the supply-power limit at VPA 2.4 V. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, with the choke included.
 
 ![pa waveforms at tt](pa_tt.png)
 
 The figure above is made by `make plots` from the pa testbench at tt.
+
+## Layout
+
+The seven units stand side by side in one row, each a column with the last stage at the bottom, the thin switch above it and the thick cascode on top, so the slices see the same surroundings. The drain bus runs over the cascodes on met3, met4 and met5, and VSS is a met3 and met4 plate over the last stages and the thin switches. The drive lines, EN, DVDD and VCAS enter from the left on met3, DRAIN is on met5 and VSS on met4. The core measures 77.6 um by 44.4 um.
+
+![louvra_core layout](louvra_core_layout.png)
+
+The picture is made by `make layout-plot` from the GDS that `make layout` builds (met1 to met5, diffusion, poly and li shown).
 
 ## Network
 

@@ -76,6 +76,7 @@ The measurements in the testbenches are checked by pytest on fake circuits of id
 - cycle_slips counted edges in one fixed window, so an edge near either end could give a false slip. The counts now run over 14 cycles whose ends lie half a period from the edges. The first drive edge was then found with a meas from the first RFIN edge, which misses a crossing in its first time step, and a drive edge within about 2 ps of the RFIN edge counted as a slip. Both first edges are now taken from the samples.
 - The seven thin-drain peaks were gathered in a vector whose unfilled slots kept their index, so a missing unit node gave a number such as 6.0 V. Each peak now has its own name, and a missing node leaves the figure undefined.
 - settle_ns took the last sample as the final bias, so a bias still drifting at 1.3 us was reported as settled, at 606 ns in one test. A bias that moves more than 2 mV over the last 300 ns now reports the whole run after the 90% point, which is over the limit.
+- The pset testbench's step windows alternate down and up from its first step, and the last sample of the record, just past the eighth window, fell into a ninth window counted as down, although PSET is back at 11 there. A drain high at the end of the record was reported as a down peak (7.95 V for 7.52 V in the test). The windows are now limited to the eight steps.
 
 ## Testbench traps
 - A `>` inside a `let` expression is read by ngspice as an output redirection, so the burst bench collects the seven thin drain peaks in an indexed vector.
@@ -134,6 +135,31 @@ In codes 01, 10 and 00 the thin devices of a disabled slice are off, and their M
 | 10 | 2 | 190 | 380 | 1.9% | 62.4 | 64.1 |
 
 In code 01 the MID of a disabled unit swings from 0.31 V to 0.91 V every cycle. In code 00 the drain only falls to 0.88 V, just below MID at about 1.02 V, so almost nothing flows. The loss costs 2.9 points of drain efficiency at code 01 and 1.7 points at code 10 (the output power moves by 0.13 dB and 0.03 dB). No row is at risk, because the efficiency rows are at code 11 and the power-code rows already include the loss. Removing it would take a VCAS per slice that is pulled low while the slice is disabled, which we leave for a later revision.
+
+## The drawn core
+The core is drawn by layout/louvra_core.tcl from the kit's device generators, and `make layout` builds it into build/layout. Each of the seven units is a column 10.8 um wide: the last stage (the clamp PMOS, the PMOS and the NMOS of the inverter, side by side) at the bottom, the thin switch above it, and the thick cascode on top. The thin drains and the cascode's sources meet on one m2 strap, which bridges the 5.5 um between the two devices' vias. Every device sits in its own generated guard ring, and the rings of the thin and thick devices are joined in li and tied to the VSS plate. The drive lines, EN and DVDD run under the row on m3, and each unit's drive stub reaches its own line through one via2. VCAS runs on m3 between the thin and the thick devices. The drain bus is m3, m4 and m5 stacked over the cascodes' drains, and the VSS plate is m3 and m4 over the last stages and the thin sources. The sizes of both follow the switch current at VPA 2.4 V (14.2 mA on average, about 22 mA RMS and 41 mA peak), against the current densities that the kit maintainers estimate (0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4, 2.3 mA/um for met5), because SkyWater publishes none. The drain bus carries 43 mA and the VSS plate 30 mA by that measure. The row is 77.6 um by 44.4 um, 3444 um² in all.
+
+`signoff run signoff/louvra_core.toml` passes Magic's and KLayout's DRC and the netgen match, and the planted fault (the last unit's drive via left out) fails the match. `make layout` also extracts the flat layout with capacitance only, and merges the fingers of each device into one device with nf, as the schematic writes them. Both configurations simulate that netlist, and signoff checks it against its own extraction. Its core bench gives these figures on the extracted core, against the schematic with its former estimated wire loads.
+
+| Corner | on-resistance, schematic (ohm) | extracted (ohm) | Cds at 1.8 V, schematic (pF) | extracted (pF) |
+|---|---|---|---|---|
+| tt | 6.57 | 6.57 | 0.545 | 0.611 |
+| ss_hot | 9.28 | 9.28 | 0.560 | 0.615 |
+| ss_cold | 6.20 | 6.20 | 0.553 | 0.613 |
+| ff_cold | 4.16 | 4.16 | 0.527 | 0.611 |
+
+The extraction adds 645 fF of wiring, about 0.22 pF of it on the drain (56 fF to VCAS and about 21 fF to each unit's MID, where the drain and MID straps cross the other net's stripes), while its drain junctions are about half the schematic's estimate. The network stays tuned to 0.548 pF. On-resistance does not change, because the extraction holds no resistance.
+
+`signoff sim signoff/louvra.toml pa burst startup stability powerup pset --corner tt --samples 0` ran every testbench once at tt on the extracted core, and every row held: 11.37 dBm, 68.7% drain and 58.4% total efficiency, 37.5 mW at VPA 2.4 V, H2 -57.5 dBc and H3 -50.2 dBc, no slips. The thick drain peaked at 7.54 V over the burst, 7.45 V at power-up and 7.41 V with PSET stepped, and the thin drain at 1.44 V, 1.41 V and 1.43 V. The codes gave 3.21, 9.76 and 10.91 dBm. The thin drains peak about 0.2 V higher than on the schematic, because the drain couples to MID through the strap crossings.
+
+## Units placed off their lines
+In the first build every via2 of the drain stack and of the drive and VCAS lines overhung its m3, and Magic's DRC reported 48 enclosure errors. The row placed each unit by its bounding box, whose lower edge is the bottom of the drive stub, 0.3 um above the unit's origin, so every unit sat 0.3 um low against the lines drawn in the row. The units are now placed by the unit's own bounds. Two local slips (an m1 notch at the drive via pad and an m2 strap narrower than the ring-tie vias of the NMOS) were mended at the same time.
+
+## Slice units had no probe names
+The extracted netlist named only the main unit's MID and G, so the burst testbench could not find the other six thin drains. The two slices' units are interchangeable at the ports, so the match cannot say which drawn unit is XUA0 and which is XUA1. Each unit's MID and G are now labelled in the top cell (XUA0_MID and so on), and the testbenches probe the flat names (xdut.xcore.xua0_mid).
+
+## The extracted core simulated slowly
+With one device a finger, the extracted core held 161 transistors against the schematic's 35, and one burst run at tt took 14.4 minutes, which would have put CI well over half an hour. `make layout` now merges the parallel fingers of each device, summing widths, junction areas and perimeters. A pa run at tt gave 11.370 dBm and 68.75% drain efficiency merged against 11.383 dBm and 68.77% unmerged (H2 -57.50 against -57.44 dBc), and the burst took 7.8 minutes.
 
 ## Run times
 One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s.
