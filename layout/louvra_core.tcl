@@ -1,5 +1,4 @@
 # louvra_core: last drive stage and cascode switch, seven units in one row
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/louvra_core.tcl
 
 units internal
 snap internal
@@ -28,6 +27,14 @@ proc device {name generator x y args} {
 proc stripe_via {x y0 y1} {
     rect metal1 [expr {$x - 0.16}] [expr {$y0 - 0.03}] [expr {$x + 0.16}] [expr {$y1 + 0.03}]
     rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# vias on the nine stripes of an eight-finger device: even stripes in one span of y, odd in another
+proc finger_vias {x_first pitch even_lo even_hi odd_lo odd_hi} {
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$x_first + $pitch * $k}]
+        if {$k % 2} { stripe_via $x $odd_lo $odd_hi } else { stripe_via $x $even_lo $even_hi }
+    }
 }
 
 # m1 landing pad with a via1, centred on (x, y)
@@ -62,6 +69,10 @@ set line_vcas {22.2 23.4}
 # ---------------------------------------------------------------- unit
 load louvra_core_unit -force
 
+# The generators take the width of one finger. The offsets of stripes, gate contacts and guard
+# rings used below are those of the devices they draw: source and drain stripes at a pitch of
+# 0.48 um on the 0.15 um devices and 0.79 um on the cascode, gate contacts above and below.
+
 # last stage and clamp, the clamp PMOS at the left
 set x_en 1.405
 set x_p 4.655
@@ -90,7 +101,7 @@ set s_hi [expr {$y_inv - 0.3}]
 stripe_via [expr {$x_en - 0.22}] $s_lo $s_hi
 foreach dx {-0.96 0 0.96} { stripe_via [expr {$x_p + $dx}] $s_lo $s_hi }
 foreach dx {-0.48 0.48} { stripe_via [expr {$x_n + $dx}] $s_lo $s_hi }
-ring_tie [expr {$x_en - 0.35}] [expr {$x_en + 0.0}] [expr {$y_inv - 1.915}] [expr {$y_inv - 1.745}]
+ring_tie [expr {$x_en - 0.35}] $x_en [expr {$y_inv - 1.915}] [expr {$y_inv - 1.745}]
 ring_tie [expr {$x_p - 1.2}] [expr {$x_p + 1.2}] [expr {$y_inv - 2.415}] [expr {$y_inv - 2.245}]
 ring_tie [expr {$x_n - 0.75}] [expr {$x_n + 0.75}] [expr {$y_inv - 2.12}] [expr {$y_inv - 1.95}]
 
@@ -131,14 +142,8 @@ rect metal4 0 6.9 $pitch [expr {$y_thin - 0.35}]
 rect via3 0.3 7.2 [expr {$pitch - 0.3}] [expr {$y_thin - 0.65}]
 
 # thin switch: sources on even stripes to VSS, drains on odd stripes to MID
-set mid_lo [expr {$y_thin + 0.5}]
-set mid_hi [expr {$y_thin + 2.8}]
-set vss_lo [expr {$y_thin - 2.8}]
-set vss_hi [expr {$y_thin - 0.5}]
-for {set k 0} {$k <= 8} {incr k} {
-    set x [expr {$cx - 1.92 + 0.48 * $k}]
-    if {$k % 2} { stripe_via $x $mid_lo $mid_hi } else { stripe_via $x $vss_lo $vss_hi }
-}
+finger_vias [expr {$cx - 1.92}] 0.48 [expr {$y_thin - 2.8}] [expr {$y_thin - 0.5}] \
+    [expr {$y_thin + 0.5}] [expr {$y_thin + 2.8}]
 rect metal2 [expr {$cx - 1.72}] [expr {$y_thin + 0.4}] [expr {$cx + 1.72}] [expr {$y_thin + 2.9}]
 rect metal2 [expr {$cx - 2.2}] [expr {$y_thin - 4.03}] [expr {$cx + 2.2}] [expr {$y_thin - 0.4}]
 ring_tie [expr {$cx - 2.1}] [expr {$cx + 2.1}] [expr {$y_thin - 3.87}] [expr {$y_thin - 3.70}]
@@ -155,12 +160,7 @@ rect metal2 [expr {$g_line - 0.25}] [expr {$y_inv + 0.22}] [expr {$g_line + 0.25
 # thick cascode: sources on even stripes to MID, drains on odd stripes to DRAIN
 set d_lo [expr {$y_thick + 1.0}]
 set d_hi [expr {$y_thick + 8.6}]
-set m_lo [expr {$y_thick - 8.6}]
-set m_hi [expr {$y_thick - 1.0}]
-for {set k 0} {$k <= 8} {incr k} {
-    set x [expr {$cx - 3.16 + 0.79 * $k}]
-    if {$k % 2} { stripe_via $x $d_lo $d_hi } else { stripe_via $x $m_lo $m_hi }
-}
+finger_vias [expr {$cx - 3.16}] 0.79 [expr {$y_thick - 8.6}] [expr {$y_thick - 1.0}] $d_lo $d_hi
 
 # MID: the cascode's source strap drops straight onto the thin drains
 rect metal2 [expr {$cx - 3.45}] [expr {$y_thick - 8.7}] [expr {$cx + 3.45}] [expr {$y_thick - 0.9}]

@@ -59,24 +59,18 @@ def test_known_answer(config, tmp_path):
     assert result["outside"] == 1
 
 
-@pytest.mark.parametrize("order", [(61, 75), (75, 61)])
-def test_worst_of_a_minimum_in_both_orders(config, tmp_path, order):
+@pytest.mark.parametrize("row, where, values, worst", [
+    ("margin_mismatch", "ss_cold", (61, 75), 61),
+    ("margin_mismatch", "ss_cold", (75, 61), 61),
+    ("peak_mismatch", "tt", (2.4, 1.0), 2.4),
+    ("peak_mismatch", "tt", (1.0, 2.4), 2.4),
+], ids=["minimum", "minimum reversed", "maximum", "maximum reversed"])
+def test_worst_in_both_orders(config, tmp_path, row, where, values, worst):
     folder = write_run(tmp_path / "run", [
-        f"margin_mismatch,ss_cold sample {index + 1},{value},deg,schematic"
-        for index, value in enumerate(order)
+        f"{row},{where} sample {index + 1},{value},unit,schematic" for index, value in enumerate(values)
     ])
     [result] = summary(config, folder)
-    assert result["worst"] == 61 and result["outside"] == 0
-
-
-@pytest.mark.parametrize("order", [(2.4, 1.0), (1.0, 2.4)])
-def test_worst_of_a_maximum_in_both_orders(config, tmp_path, order):
-    folder = write_run(tmp_path / "run", [
-        f"peak_mismatch,tt sample {index + 1},{value},V,schematic"
-        for index, value in enumerate(order)
-    ])
-    [result] = summary(config, folder)
-    assert result["worst"] == 2.4
+    assert result["worst"] == worst and result["outside"] == 0
 
 
 def test_corners_kept_apart(config, tmp_path):
