@@ -71,6 +71,20 @@ Each block's benches were run once outside CI at four crossings of the specifica
 
 Power and efficiency are at VPA 1.8 V, and the drain peaks are over the whole burst at VPA 2.4 V. The runs were `signoff sim` of the startup, stability, pa and burst benches in a scratch copy whose corner list held only the crossing, so they are not repeated by CI.
 
+## Crossing corners on the extracted core
+We ran the pa and burst testbenches again at the same four crossings, this time on the drawn core as extracted by `make layout` (build/layout/louvra_core_pex.spice, capacitance only). Each crossing was a scratch copy of signoff/louvra.toml whose corner list held only that crossing and which left out the rows held to tt, run as `signoff sim CONFIG pa burst --samples 0 -j 3`. These runs are not part of CI. Every row held at every crossing.
+
+| Crossing | pout (dBm) | drain eff. (%) | total eff. (%) | thick peak (V) | thin peak (V) | C0 MIM peak (V) |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 1.71 V, res and cap low | 11.34 | 67.3 | 57.8 | 7.71 | 1.52 | 4.09 |
+| ss, -40 C, 1.71 V, res and cap low | 11.26 | 70.4 | 60.6 | 7.25 | 1.24 | 4.09 |
+| ff, -40 C, 1.89 V, res and cap high | 11.82 | 70.7 | 59.8 | 8.16 | 1.62 | 3.88 |
+| ss, 85 C, 1.71 V, res and cap low | 11.04 | 65.7 | 56.4 | 6.95 | 1.31 | 4.01 |
+
+As before, power and efficiency are at VPA 1.8 V, and the peaks are over the whole burst at VPA 2.4 V. No cycle slipped, both harmonics stayed at -41.6 dBc or lower, and the VPA current was at most 0.10 uA idle and 0.036 uA with EN low. The smallest margin is on the thin drain at ff, -40 C, which reached 1.62 V against 1.98 V.
+
+The schematic table above predates later changes to the testbenches and the schematic core, so we also ran the schematic core at the same crossings with the present testbenches (`--schematic`). The burst testbench now probes the thin drains by their extracted names (xdut.xcore.xum0_mid), so that run used a scratch copy of it that probes the schematic nodes (xdut.xcore.xum0.mid). Against it, the extracted core gives 0.14 dB to 0.30 dB less power and 1.8 to 3.9 points more drain efficiency. The thick drain peaks are 0.56 V to 0.93 V lower on the extracted core (the schematic reaches 9.09 V at ff, -40 C), and the thin drain peaks are 0.10 V to 0.43 V higher. One pa run takes about 28 s of CPU time on the extracted core, and one burst run 7 to 8.5 minutes.
+
 ## Testbench measurements that known-answer tests caught
 The measurements in the testbenches are checked by pytest on fake circuits of ideal sources with known answers (tests/test_bench_measurements.py, tests/test_buffer_measurements.py). Three were wrong and have been mended.
 - cycle_slips counted edges in one fixed window, so an edge near either end could give a false slip. The counts now run over 14 cycles whose ends lie half a period from the edges. The first drive edge was then found with a meas from the first RFIN edge, which misses a crossing in its first time step, and a drive edge within about 2 ps of the RFIN edge counted as a slip. Both first edges are now taken from the samples.
@@ -161,5 +175,20 @@ The extracted netlist named only the main unit's MID and G, so the burst testben
 ## The extracted core simulated slowly
 With one device a finger, the extracted core held 161 transistors against the schematic's 35, and one burst run at tt took 14.4 minutes, which would have put CI well over half an hour. `make layout` now merges the parallel fingers of each device, summing widths, junction areas and perimeters. A pa run at tt gave 11.370 dBm and 68.75% drain efficiency merged against 11.383 dBm and 68.77% unmerged (H2 -57.50 against -57.44 dBc), and the burst took 7.8 minutes.
 
+## Mismatch samples beyond CI
+`make mismatch` ran 30 fixed-seed mismatch samples of the burst testbench at tt and VPA 2.4 V, on the extracted core, and of the stability and startup testbenches at ss_cold and ff_cold. Its commands were run by hand with the same arguments, and scripts/mismatch_summary.py printed the table. Every sample held.
+
+| Testbench | Corner | Figure | Limit | Worst | Mean | Sigma |
+|---|---|---|---|---|---|---|
+| burst | tt | thick drain peak | 9.5 V | 7.594 V | 7.535 V | 0.034 V |
+| burst | tt | thin drain peak | 1.98 V | 1.458 V | 1.444 V | 0.0066 V |
+| burst | tt | VPA current, EN high, no carrier | 10 uA | 0.092 uA | 0.092 uA | 0.0001 uA |
+| stability | ss_cold | phase margin | 60 deg | 89.7 deg | 89.9 deg | 0.09 deg |
+| stability | ff_cold | phase margin | 60 deg | 96.1 deg | 96.3 deg | 0.07 deg |
+| startup | ss_cold | settling | 1000 ns | 15.5 ns | 14.5 ns | 0.64 ns |
+| startup | ff_cold | settling | 1000 ns | 8.0 ns | 7.4 ns | 0.26 ns |
+
+No sample parked the switch on after the carrier gaps, which would have shown as a large idle current and a thick drain peak well above the nominal 7.54 V.
+
 ## Run times
-One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s.
+One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s on the schematic core. On the extracted core, with its fingers merged, one pa run takes about 28 s and one burst run 7 to 8.5 minutes.
