@@ -87,34 +87,39 @@ The slow corners are slow because their resistors and MIM are both at the high e
 
 ## Results
 
-The figures come from `signoff run signoff/louvra.toml` on commit 75ccdb6, 2026-12-23, on the schematic netlists at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold). Rows are at VPA 1.8 V, 0 dBm in and code 11 unless stated.
+The figures come from `signoff run signoff/louvra.toml` in the CI run of commit c3025d2 on a clean clone, 2026-12-23, at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold). The switch core is the drawn core, extracted with capacitance only; the other blocks are schematics with estimated wire loads. Rows are at VPA 1.8 V, 0 dBm in and code 11 unless stated. That run ended SIGNOFF OPEN, with model_agreement its one open row, and took 19 minutes 22 s on 8 cores.
 
 | Row | Limit | Result |
 |---|---|---|
-| Output power into 50 ohm, every corner | at least 9 dBm | 11.10 dBm (ss_hot) to 12.01 dBm |
-| Output power at tt | at least 10 dBm | 11.50 dBm |
+| Output power into 50 ohm, every corner | at least 9 dBm | 11.05 dBm (ss_hot) to 11.79 dBm |
+| Output power at tt | at least 10 dBm | 11.37 dBm |
 | Cycle slips at DRVM against RFIN | 0 | 0 |
-| Drain efficiency, every corner | at least 40% | 60.6% (ss_hot) to 69.4% |
-| Total efficiency, every corner | at least 30% | 53.3% (ss_hot) to 59.8% |
-| Total supply power at tt, VPA 1.8 V to 2.4 V | at most 50 mW | 24.8 mW to 40.5 mW |
-| Second harmonic, every corner | at most -25 dBc | -40.4 dBc (ff_cold) or lower |
-| Third harmonic, every corner | at most -25 dBc | -44.8 dBc (ss_cold) or lower |
-| Thick drain peak over a burst, VPA 2.4 V | at most 9.5 V | 8.89 V (ff_cold) |
-| Thin drain peak over a burst, VPA 2.4 V | at most 1.98 V | 1.21 V (tt) |
-| Thick and thin drain peaks, 8 mismatch samples at tt | at most 9.5 V and 1.98 V | 8.03 V and 1.22 V |
+| Drain efficiency, every corner | at least 40% | 64.4% (ss_hot) to 72.0% |
+| Total efficiency, every corner | at least 30% | 55.5% (ss_hot) to 60.6% |
+| Total supply power at tt, VPA 1.8 V to 2.4 V | at most 50 mW | 23.5 mW to 37.5 mW |
+| Second harmonic, every corner | at most -25 dBc | -41.8 dBc (ff_cold) or lower |
+| Third harmonic, every corner | at most -25 dBc | -46.0 dBc (ss_cold) or lower |
+| Thick drain peak over a burst, VPA 2.4 V | at most 9.5 V | 8.28 V (ff_cold) |
+| Thin drain peak over a burst, VPA 2.4 V | at most 1.98 V | 1.69 V (ff_cold) |
+| Thick and thin drain peaks, 8 mismatch samples at tt | at most 9.5 V and 1.98 V | 7.58 V and 1.45 V |
 | Buffer loop phase margin | at least 60 degrees | 89.7 degrees (ss_hot) |
 | Buffer bias settling from power-up | at most 1000 ns | 14.3 ns (ss_cold) |
 | Model against transistors, drain efficiency | at most 4 points | not built yet |
-| Stretch: drain efficiency at tt | at least 55% | 65.5% (schematic, not extracted) |
-| Stretch: harmonics at tt | at most -30 dBc | -56.5 dBc and -47.9 dBc |
+| Stretch: drain efficiency at tt, extracted core | at least 55% | 68.7% |
+| Stretch: harmonics at tt | at most -30 dBc | -57.5 dBc and -50.2 dBc |
+
+The project adds rows of its own.
 
 | Row | Limit | Result |
 |---|---|---|
-| Peak on one C0 MIM over a burst, whole DC on it, VPA 2.4 V | at most 5 V | 4.13 V (ff_cold) |
+| Peak on one C0 MIM over a burst, whole DC on it, VPA 2.4 V | at most 5 V | 4.22 V (ff_cold) |
 | VPA current, EN high after a 500 ns carrier gap | at most 10 uA | 0.11 uA |
-| VPA current, EN low with the carrier present | at most 1 uA | 0.021 uA |
-| Drain peaks while DVDD ramps with EN tied to it, VPA 2.4 V | at most 9.5 V and 1.98 V | 8.46 V and 1.13 V (ff_cold) |
-| Output power at codes 00, 01, 10 at tt | 1 to 4.5, 8.5 to 10.3, 10.3 to 11.3 dBm | 3.06, 9.72, 11.01 dBm |
-| Steady drain peak at every code at tt, VPA 2.4 V | at most 9.5 V | 7.47 V (code 11) |
+| VPA current, EN low with the carrier present | at most 1 uA | 0.023 uA |
+| Drain peaks while DVDD ramps with EN tied to it, VPA 2.4 V | at most 9.5 V and 1.98 V | 7.88 V and 1.60 V (ff_cold) |
+| Drain peaks with PSET stepped 11 to 00 and back, VPA 2.4 V | at most 9.5 V and 1.98 V | 7.59 V and 1.58 V (ff_cold) |
+| Output power at codes 00, 01, 10 at tt | 1 to 4.5, 8.5 to 10.3, 10.3 to 11.3 dBm | 3.21, 9.76, 10.91 dBm |
+| Steady drain peak at every code at tt, VPA 2.4 V | at most 9.5 V | 6.97 V (code 11) |
+| Core alone: on-resistance, every corner (signoff/louvra_core.toml) | at most 10 ohm | 9.28 ohm (ss_hot) |
+| Core alone: drain capacitance at 1.8 V, every corner | at most 0.7 pF | 0.615 pF (ss_hot) |
 
-The VCAS ripple in the pa testbench is 91 mV to 146 mV peak to peak at VPA 1.8 V over the four corners and 140 mV at tt and VPA 2.4 V, and VCAS sags to about 0.92 DVDD while the switch conducts. The design notes hold the chart sweep, the crossing-corner runs and each failure met on the way.
+signoff/louvra_core.toml ended SIGNOFF PASS in the same run: DRC clean in Magic and KLayout, an LVS match in netgen, and the planted layout fault caught by LVS.

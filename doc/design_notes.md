@@ -96,6 +96,7 @@ The measurements in the testbenches are checked by pytest on fake circuits of id
 - A `>` inside a `let` expression is read by ngspice as an output redirection, so the burst bench collects the seven thin drain peaks in an indexed vector.
 - A `{vdd}` parameter cannot be used inside `.control`, so thresholds are taken from waveforms normalised to DVDD.
 - A sine source never stops, so the burst gates its carrier with a behavioural source and a PWL envelope.
+- The burst, power-up and pset testbenches probe the thin drains by the extracted core's flat names (xdut.xcore.xum0_mid), so they no longer run with `signoff sim --schematic`. A schematic run needs a copy of the deck that probes xdut.xcore.xum0.mid.
 
 ## PSET stepped while transmitting
 No testbench moved PSET while EN was high, although a step from 11 to 00 leaves the one-unit main to sink the tank current, and a step back switches the other six units on at an arbitrary drain voltage. The pset testbench now steps both pins through 200 ohm with 100 ps edges, from 11 to 00 and back, every 10 1/8 carrier cycles from 60 ns, so the four steps each way fall a quarter period apart on the carrier. `signoff sim signoff/louvra.toml pset --corner tt,ss_hot,ss_cold,ff_cold` at VPA 2.4 V gave these peaks, with the supply decoupling of the next entry.
