@@ -123,3 +123,5 @@ The project adds rows of its own.
 | Core alone: drain capacitance at 1.8 V, every corner | at most 0.7 pF | 0.615 pF (ss_hot) |
 
 signoff/louvra_core.toml ended SIGNOFF PASS in the same run: DRC clean in Magic and KLayout, an LVS match in netgen, and the planted layout fault caught by LVS.
+
+The design notes hold the chart sweep, the crossing-corner runs on the schematic and on the extracted core, the mismatch samples beyond CI and each failure met on the way.
