@@ -5,12 +5,29 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 
-.PHONY: sim pa burst startup stability powerup pset core mismatch layout layout-plot loadpull plots test tools pytest signoff pending clean
+.PHONY: sim pa burst startup stability powerup pset network model model-plots core mismatch layout layout-plot loadpull datasheet-plots test tools pytest signoff pending clean
 
 sim: pa
 
 pa burst startup stability powerup pset: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# the network alone, no layout needed
+network:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# design chart and model-against-transistor figure, from one model run at every corner
+MODEL_RUN := signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
+MODEL_NAME = $(MODEL_RUN) at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo +changes)
+
+model-plots: layout
+	$(MODEL_RUN)
+	$(PYTHON) -m model.chart build/model/spec/model/tt/parameters.json --out doc/design_chart.png \
+		--run "$(MODEL_NAME)"
+	$(PYTHON) scripts/plot_model.py build/model --out doc/model_vs_transistors.png --run "$(MODEL_NAME)"
 
 core: layout
 	signoff sim signoff/louvra_core.toml core --corner $(CORNER)
@@ -60,9 +77,22 @@ loadpull:
 	$(PYTHON) scripts/loadpull.py --cds 0.548e-12 --magnitudes 60,90,110,130,150,175,200 \
 		--phases 10,20,30,40,50 --out build/loadpull --plot doc/loadpull.png
 
-# waveform figure of the datasheet, from the deck that make sim leaves
-plots: sim
-	$(PYTHON) scripts/plot_pa.py --corner tt --out doc/pa_tt.png
+# datasheet plots of the pa testbench, from the extracted core that make layout left in build/layout
+# signoff sim exits 1 when a row is unmet, and the supply and code sweeps take some rows out of
+# their range on purpose, so only a higher status stops here. plot_datasheet.py checks every figure.
+DATASHEET_VPA := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
+	--at vpa=1.8,2.0,2.2,2.4 --at pset0=1 --at pset1=1 -j 2 --out build/datasheet/vpa
+DATASHEET_CODES := signoff sim $(CONFIG) pa --corner tt --at vpa=1.8 --at pset0=0,1 --at pset1=0,1 \
+	-j 2 --out build/datasheet/codes
+
+datasheet-plots:
+	@test -s build/layout/louvra_core_pex.spice || { echo "datasheet-plots: no extracted core, run make layout"; exit 1; }
+	$(DATASHEET_VPA) || [ $$? -eq 1 ]
+	echo '$(DATASHEET_VPA)' >build/datasheet/vpa/command
+	$(DATASHEET_CODES) || [ $$? -eq 1 ]
+	echo '$(DATASHEET_CODES)' >build/datasheet/codes/command
+	$(PYTHON) scripts/plot_datasheet.py --vpa-runs build/datasheet/vpa --code-runs build/datasheet/codes \
+		--rerun build/datasheet/waveform --doc doc
 
 tools:
 	@missing=""; for tool in ngspice magic netgen klayout signoff patch; do \

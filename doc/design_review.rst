@@ -176,9 +176,12 @@ design notes.
      - A disabled slice's thick device conducts in reverse when the drain dips below its MID,
        in codes 01, 10 and 00.
      - M
-     - Still open. It costs 2.9 points of drain efficiency at code 01, 1.7 points at code 10
-       and nothing measurable at code 00 (tt, VPA 1.8 V). No row is at risk. A VCAS per slice,
-       pulled low while the slice is disabled, would remove it.
+     - Accepted for this revision. It costs 2.9 points of drain efficiency at code 01, 1.7
+       points at code 10 and nothing measurable at code 00 (tt, VPA 1.8 V). No row is at risk,
+       and the datasheet gives the efficiency at each code with the loss included. A VCAS per
+       slice, pulled low while the slice is disabled, would remove it, but it splits the VCAS
+       strap of the drawn core and the bias block, so it waits for the next change to the
+       slices.
      - pa: power_code_00, power_code_01, power_code_10 include the loss
    * - 5
      - The enable latch and the 1/2/4 split have now been reviewed by reading the netlists and

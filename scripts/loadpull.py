@@ -14,17 +14,15 @@ from concurrent.futures import ThreadPoolExecutor
 F0 = 915e6
 OMEGA = 2 * math.pi * F0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model.load import z_net  # noqa: E402
 
 FIELDS = ("pout", "pdc", "vmin", "vmax")
 CHOKE_H = 100e-9
 CHOKE_Q = 20
 
 RESULT = re.compile(r"^point (\d+) (pout|pdc|vmin|vmax) = (\S+)$")
-
-
-def z_net(z1, cds, freq=F0):
-    """Load the network must present so that the switch with its Cds sees Z1."""
-    return 1 / (1 / z1 - 2j * math.pi * freq * cds)
 
 
 def grid(magnitudes, phases):

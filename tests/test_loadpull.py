@@ -1,5 +1,3 @@
-import cmath
-import math
 import os
 import sys
 
@@ -7,25 +5,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import loadpull  # noqa: E402
-
-
-def test_znet_reference_example():
-    # the chapter's example: 17.5 ohm at 17 degrees with 4.2 pF at 2.14 GHz
-    z1 = cmath.rect(17.5, math.radians(17))
-    znet = loadpull.z_net(z1, 4.2e-12, 2.14e9)
-    assert abs(znet) == pytest.approx(10.9, abs=0.1)
-    assert math.degrees(cmath.phase(znet)) == pytest.approx(53, abs=1)
-
-
-def test_znet_without_cds_is_z1():
-    z1 = complex(100, 40)
-    assert loadpull.z_net(z1, 0.0) == pytest.approx(z1)
-
-
-def test_znet_sign_of_cds():
-    # removing a shunt capacitance leaves a more inductive network load
-    z1 = cmath.rect(150, math.radians(30))
-    assert loadpull.z_net(z1, 0.5e-12).imag > z1.imag
 
 
 def sweep_text(pout, pdc, vmin, vmax, index=0):

@@ -1,0 +1,321 @@
+"""Block simulations that give the model its parameters at one corner.
+
+Each deck includes the corner's header and the cells' netlist as signoff hands them to a
+command bench, so the core is the extracted one wherever the configuration says so.
+"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.switch import DrainCapacitance, GateDrive, OutputCurves
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F0 = 915e6
+UNITS = ("xum0", "xua0", "xua1", "xub0", "xub1", "xub2", "xub3")
+
+CURVE_DRAIN = (-0.3, 3.0, 0.05)
+CURVE_GATE_STEPS = 18
+CV_DRAIN = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6, 1.8,
+            2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
+EDGE_CYCLES = 8
+EDGE_STOP = 40e-9
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    header: str
+    netlist: str
+    vdd: float
+    vpa: float
+    pin_dbm: float
+    folder: str
+
+    @classmethod
+    def from_environment(cls, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                     "SIGNOFF_VPA", "SIGNOFF_PIN_DBM", "SIGNOFF_DIR")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run as a signoff command bench: {', '.join(missing)} unset")
+        return cls(header=environ["SIGNOFF_HEADER"], netlist=environ["SIGNOFF_NETLIST"],
+                   vdd=float(environ["SIGNOFF_VDD"]), vpa=float(environ["SIGNOFF_VPA"]),
+                   pin_dbm=float(environ["SIGNOFF_PIN_DBM"]), folder=environ["SIGNOFF_DIR"])
+
+    def gate_nodes(self, instance):
+        """Gate nets of the seven units, flat in an extracted core, nested in the schematic."""
+        text = open(self.netlist).read()
+        flat = re.search(r"(?im)^\s*\.subckt\s+louvra_core\b(.*?)^\s*\.ends", text, re.S)
+        if flat is None:
+            raise SimulationError("the netlist has no louvra_core")
+        if re.search(r"\bXUM0_G\b", flat.group(1), re.I):
+            return [f"{instance}.{unit}_g" for unit in UNITS]
+        return [f"{instance}.{unit}.g" for unit in UNITS]
+
+
+# decks
+
+def deck(corner, title, body):
+    header, netlist = os.path.abspath(corner.header), os.path.abspath(corner.netlist)
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+                      body.strip(), ".end", ""])
+
+
+def bias_deck(corner):
+    body = f"""VDVDD DVDD 0 {corner.vdd}
+VEN EN 0 {corner.vdd}
+XB EN VCAS ENI DVDD 0 louvra_bias
+.nodeset v(xb.q)={corner.vdd} v(xb.qb)=0
+.control
+set num_threads=1
+op
+echo "vcas = $&v(vcas)"
+echo "eni = $&v(eni)"
+.endc"""
+    return deck(corner, "cascode gate bias", body)
+
+
+def fixture(corner, vcas, drain_line):
+    """Core at the bias block's VCAS, every gate net forced from GATE, drain from a source.
+
+    VCAS comes from a source set to the bias block's own output, because the block's
+    enable latch is bistable and a long DC sweep can flip it.
+    """
+    lines = [
+        f"VDVDD DVDD 0 {corner.vdd}",
+        f"VENI ENI 0 {corner.vdd}",
+        f"VCAS VCAS 0 {vcas}",
+        "VDRV DRV 0 0",
+        "XC DRV DRV DRV ENI VCAS DRAIN DVDD 0 louvra_core",
+        drain_line,
+        "VG GATE 0 0",
+    ]
+    # A source on each inner gate net overrides the unit's last inverter, so the sweep
+    # sets the gate directly and the inverter's current stays out of the drain.
+    for index, node in enumerate(corner.gate_nodes("xc")):
+        lines.append(f"VG{index} {node} GATE 0")
+    return "\n".join(lines)
+
+
+def curves_deck(corner, vcas):
+    start, stop, step = CURVE_DRAIN
+    gate_step = corner.vdd / CURVE_GATE_STEPS
+    body = fixture(corner, vcas, "VD DRAIN 0 0") + f"""
+.control
+set num_threads=1
+dc VD {start} {stop} {step} VG 0 {corner.vdd + gate_step / 2:.6f} {gate_step:.6f}
+let drain_i = -i(vd)
+wrdata curves.txt drain_i
+.endc"""
+    return deck(corner, "core output curves", body)
+
+
+def cv_deck(corner, vcas):
+    lines = [fixture(corner, vcas, "VD DRAIN 0 dc 0 ac 1"), ".control", "set num_threads=1"]
+    for voltage in CV_DRAIN:
+        lines += [f"alter vd dc = {voltage}",
+                  f"ac lin 1 {F0} {F0}",
+                  f"let cds = -imag(i(vd)) / (2 * pi * {F0})",
+                  f'echo "cv {voltage} $&cds"',
+                  "destroy all"]
+    lines.append(".endc")
+    return deck(corner, "core drain capacitance", "\n".join(lines))
+
+
+def edges_deck(corner):
+    supplies = open(os.path.join(ROOT, "bench", "supplies.inc")).read()
+    amplitude = math.sqrt(0.4 * 10 ** (corner.pin_dbm / 10))
+    gate = corner.gate_nodes("xc")[0]
+    start = EDGE_STOP - (EDGE_CYCLES + 1) / F0
+    # The drain returns to VPA through a resistor rather than the network, so the gate
+    # edges are those of the predriver and core with no Class E waveform behind them.
+    # The wire loads on S and VCAS are the top level's.
+    body = f"""VDVDD DVDD_SRC 0 {corner.vdd}
+{supplies}
+VRF EMF 0 SIN(0 {amplitude:.6f} {F0})
+RRF EMF RFIN 50
+VEN EN 0 {corner.vdd}
+VP0 PSET0 0 {corner.vdd}
+VP1 PSET1 0 {corner.vdd}
+XBUF RFIN EN S DVDD 0 louvra_inbuf
+XDRV S ENI PSET0 PSET1 DRVM DRV0 DRV1 DVDD 0 louvra_predrv
+XC DRVM DRV0 DRV1 ENI VCAS DRAIN DVDD 0 louvra_core
+XB EN VCAS ENI DVDD 0 louvra_bias
+RDRAIN VPA DRAIN 150
+CWS S 0 10f
+CWV VCAS 0 20f
+.nodeset v(xb.q)={corner.vdd} v(xb.qb)=0
+.control
+set num_threads=1
+tran 1p {EDGE_STOP} {start} 5p
+wrdata edges.txt v({gate}) v(dvdd)
+.endc"""
+    return deck(corner, "gate edges of predriver and core", body)
+
+
+def bench_deck(corner, name, include_lines):
+    """A project bench deck with its own includes resolved as signoff resolves them."""
+    text = open(os.path.join(ROOT, "bench", f"{name}.sp")).read()
+    title, _, rest = text.partition("\n")
+    out = []
+    for line in rest.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and match.group(1) in include_lines:
+            replacement = include_lines[match.group(1)]
+            if replacement is not None:
+                out.append(open(os.path.join(ROOT, replacement)).read())
+            continue
+        if match and match.group(1).startswith("bench/"):
+            out.append(open(os.path.join(ROOT, match.group(1))).read())
+            continue
+        out.append(line)
+    body = "\n".join(out)
+    body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
+    return deck(corner, title.lstrip("* ").strip(), body)
+
+
+def pa_deck(corner):
+    return bench_deck(corner, "pa", {"schematic/louvra.spice": "schematic/louvra.spice"})
+
+
+def network_deck(corner):
+    return bench_deck(corner, "network", {"schematic/louvra_network.spice": None})
+
+
+# runs
+
+def run(corner, name, text, environ=None):
+    """Run one deck in its own folder under the bench's; a failed run raises."""
+    folder = os.path.abspath(os.path.join(corner.folder, name))
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    environment = dict(environ or os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                          env=environment)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|"
+                                         r"doanalyses: .*failed|timestep too small", log):
+        raise SimulationError(f"{name}: ngspice failed, see {folder}/{name}.log")
+    return folder, log
+
+
+def read_columns(path, columns):
+    if not os.path.exists(path):
+        raise SimulationError(f"{path} was not written")
+    rows = []
+    for line in open(path):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SimulationError(f"{path}: unreadable line {line.strip()!r}")
+        if len(values) != columns:
+            raise SimulationError(f"{path}: {len(values)} columns where {columns} were expected")
+        rows.append(values)
+    if not rows:
+        raise SimulationError(f"{path} is empty")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    return data
+
+
+def figures(log):
+    """Every 'name = number' line; the last of each name wins."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+# parameters
+
+def parse_bias(log, vdd):
+    found = figures(log)
+    if "vcas" not in found or "eni" not in found:
+        raise SimulationError("the bias run printed no VCAS or ENI")
+    if found["eni"] < 0.9 * vdd:
+        raise SimulationError(f"the bias block is not enabled at its operating point (ENI {found['eni']} V)")
+    return found["vcas"]
+
+
+def parse_curves(folder, vdd):
+    start, stop, step = CURVE_DRAIN
+    drain = np.round(np.arange(start, stop + step / 2, step), 6)
+    gate = np.arange(CURVE_GATE_STEPS + 1) * vdd / CURVE_GATE_STEPS
+    data = read_columns(os.path.join(folder, "curves.txt"), 2)
+    if len(data) != len(drain) * len(gate):
+        raise SimulationError(f"curves.txt has {len(data)} points, expected {len(drain) * len(gate)}")
+    table = data[:, 1].reshape(len(gate), len(drain))
+    if not np.allclose(data[:len(drain), 0], drain, atol=1e-6):
+        raise SimulationError("curves.txt does not follow the drain sweep")
+    return OutputCurves(drain, gate, table)
+
+
+def parse_cv(log):
+    points = re.findall(r"(?m)^cv (\S+) (\S+)\s*$", log)
+    if len(points) != len(CV_DRAIN):
+        raise SimulationError(f"the C-V run gave {len(points)} of {len(CV_DRAIN)} points")
+    voltage = np.array([float(v) for v, _ in points])
+    capacitance = np.array([float(c) for _, c in points])
+    return DrainCapacitance(voltage, capacitance)
+
+
+def parse_edges(folder, vdd):
+    data = read_columns(os.path.join(folder, "edges.txt"), 4)
+    time, gate, supply = data[:, 0], data[:, 1], data[:, 3]
+    return gate_drive(time, gate, np.mean(supply))
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def gate_drive(time, gate, supply):
+    """Linear edges, duty and high level from whole cycles of the gate waveform.
+
+    The 10% to 90% times are stretched by 1/0.8 to the full time of a linear edge.
+    """
+    period = 1 / F0
+    high = float(np.median(gate[gate > 0.5 * supply]))
+    levels = {name: fraction * high for name, fraction in (("low", 0.1), ("mid", 0.5), ("top", 0.9))}
+    rise_low = crossings(time, gate, levels["low"], True)
+    rise_top = crossings(time, gate, levels["top"], True)
+    rise_mid = crossings(time, gate, levels["mid"], True)
+    fall_top = crossings(time, gate, levels["top"], False)
+    fall_low = crossings(time, gate, levels["low"], False)
+    fall_mid = crossings(time, gate, levels["mid"], False)
+    if min(len(rise_mid), len(fall_mid)) < EDGE_CYCLES - 2:
+        raise SimulationError(f"the gate switched {len(rise_mid)} times in {EDGE_CYCLES} cycles")
+
+    def paired(starts, ends):
+        return np.array([ends[ends > s][0] - s for s in starts if np.any(ends > s)])
+
+    rise = np.median(paired(rise_low, rise_top)) / 0.8
+    fall = np.median(paired(fall_top, fall_low)) / 0.8
+    high_time = np.median(paired(rise_mid, fall_mid))
+    if not (0 < rise < period / 2 and 0 < fall < period / 2 and 0 < high_time < period):
+        raise SimulationError(f"gate edges out of range: rise {rise}, fall {fall}, high {high_time}")
+    return GateDrive(high=high, rise=float(rise), fall=float(fall),
+                     duty=float(high_time / period), period=period)

@@ -1,43 +1,36 @@
 # Louvra datasheet
 
-Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130. It delivers 10 dBm into 50 ohms from a PA supply that sags from 2.4 V to 1.8 V over the life of the cell. The circuit is the shunt-C, series-tuned Class E stage of Sokal, and its switch is a cascode: a thin nfet_01v8 switches, and a thick nfet_g5v0d10v5 above it, with its gate (VCAS) near DVDD, takes the drain swing.
+Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130, delivered as a hard macro with its load network. It gives 10 dBm into 50 ohms from a PA supply (VPA) that sags from 2.4 V to 1.8 V over the life of a battery cell, and draws about 23 mW for it at VPA 1.8 V. Four power codes set by two static pins cover 3 dBm to 11.4 dBm, and EN turns every supply current off.
 
-The switch core (the last drive stage and the cascode switch) is drawn and simulated as extracted, with capacitance only. The other blocks are simulated from their schematics, with estimated wire loads and junction areas. Each figure says which it comes from.
+The switch core (the last drive stage and the cascode switch) is drawn and simulated as extracted, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads and junction areas. Every figure below says whether it comes from the model, the schematic or the extracted core.
 
 ## How it works
 
-The carrier enters through a coupling MIM into a self-biased inverter whose res_high_po feedback resistor holds it at its own trip point. A squaring stage trips about 0.2 V above that point, so without a carrier its output S rests low and the switch stays open. Two inverters with opposite skews bring the duty cycle back to about 50% when the carrier is present. A tapered predriver lane for the main unit and one for each power slice gates S with the internal enable ENI and the slice's PSET pin. The last inverter of each switch unit sits beside its switch, together with a small PMOS that pulls the thin gate high whenever ENI is low.
+The carrier enters through a coupling MIM into a self-biased inverter whose res_high_po feedback resistor holds it at its own trip point. A squaring stage trips about 0.2 V above that point, so without a carrier its output rests low and the switch stays open. Two inverters with opposite skews bring the duty cycle back to about 50%. A tapered predriver lane for the main switch unit and one for each power slice gate the squared carrier with the internal enable ENI and the slice's PSET pin. The last inverter of each switch unit sits beside its switch.
 
-The switch has 7 units, each a 48 um thin device under a 144 um thick one. The main is 1 unit and the slices are 2 and 4 units, so the low power codes are limited by the switch current. At tt the whole switch is 6.6 ohm and its drain capacitance at 1.8 V is 0.61 pF on the extracted core (0.55 pF on the schematic, which the network was tuned to). Below 0.5 V, where the thick device conducts, it is 2.9 pF on the schematic.
+The output stage is Sokal's shunt-C, series-tuned Class E. The switch drives the drain from VPA through a 100 nH choke, and a series tank and an L-section match the drain to the 50 ohm load. The shunt capacitance is the switch's own drain capacitance. A series Ct-Lt arm across the L-section is resonant at 2f0 and traps the second harmonic. The design departs from the ideal stage in two ways, both forced by the process.
 
-The stage runs above its maximum Class E frequency, because the cascode's own drain capacitance is more than the 0.17 pF that the ideal design at this power wants. It is therefore tuned from the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the intrinsic switch was swept in magnitude and phase on the transistors at tt (doc/loadpull.png, made by `make loadpull`). The point chosen is |Z1| = 175 ohm at 20 degrees. It gives 77% switch efficiency at 16.6 mW, which is less power than the chart's maximum of 27.7 mW at 60 ohm, because the maximum would overrun the supply-power limit at VPA 2.4 V. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, with the choke included.
+### Why the switch is a cascode
 
-![pa waveforms at tt](pa_tt.png)
+An ideal Class E drain swings to 3.562 VPA, which is 8.5 V at VPA 2.4 V. The nfet_01v8 is fast but stands only 1.98 V, and the nfet_g5v0d10v5 stands the swing but needs more gate voltage than DVDD to switch well. The switch is therefore a thin nfet_01v8 that switches at DVDD logic levels, under a thick nfet_g5v0d10v5 whose gate (VCAS) is held at 0.96 DVDD. The thick device holds the node between them (MID) below VCAS minus its threshold, about 1 V, and takes the rest of the drain swing. VCAS comes from a res_high_po divider with 22 pF of MIM decoupling. The thick devices pull it down by about 8% while they conduct, so the switch was sized for VCAS at 0.92 DVDD.
 
-The figure above is made by `make plots` from the pa testbench at tt.
+The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block).
 
-## Layout
+### Why it runs above its maximum Class E frequency
 
-The seven units stand side by side in one row, each a column with the last stage at the bottom, the thin switch above it and the thick cascode on top, so the slices see the same surroundings. The drain bus runs over the cascodes on met3, met4 and met5, and VSS is a met3 and met4 plate over the last stages and the thin switches. The drive lines, EN, DVDD and VCAS enter from the left on met3, DRAIN is on met5 and VSS on met4. The core measures 77.6 um by 44.4 um.
+The cascode pays for its voltage with capacitance. The drain capacitance is 0.62 pF at 1.8 V on the extracted core, and 2.5 pF to 2.7 pF below 0.6 V, where the thick device conducts and MID is seen through it. The ideal design for the 17.6 mW that the drain must deliver asks for R = 106 ohm and C1 = 0.30 pF, so the switch alone is already twice the ideal shunt capacitance. The maximum Class E frequency, I_max/(56.5 C1 VDD) with the switch's own capacitance, is about 430 MHz, and the stage runs at 2.1 times it. Zero-voltage switching is then out of reach, and the drain still holds some charge when the switch closes.
 
-![louvra_core layout](louvra_core_layout.png)
+The stage is tuned instead with the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the switch, with its capacitance in parallel, is chosen in magnitude and phase for the power needed with the drain never below zero, and the harmonics are left to the drain capacitance and the network. The chart below comes from the Class E model at tt with the extracted core's parameters. Power rises as |Z1| falls, so we read it at the power the output needs: the design point |Z1| = 175 ohm at 20 degrees gives 17.5 mW at the drain at 85% drain-plane efficiency. The model places the best efficiency at that power near 160 ohm and 40 degrees, 2.3 points higher, but with 0.7 V more drain peak at VPA 1.8 V. At VPA 2.4 V that is about 1 V, most of the 1.2 V between the worst burst peak and the thick device's 9.5 V, so the design point stays. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, choke included, with the 0.548 pF of the schematic core it was tuned to.
 
-The picture is made by `make layout-plot` from the GDS that `make layout` builds (met1 to met5, diffusion, poly and li shown).
+![Class E design chart](design_chart.png)
 
-## Network
+*Model, tt, extracted core parameters. Made by `make model-plots`; the title names the run.*
 
-Inductors are lumped models of Q 20 at 915 MHz and capacitors are cap_mim_m3_1.
+The waveforms below show the stage above fmax. The drain falls to near zero just after the switch closes, and the switch current starts with the discharge of the drain capacitance.
 
-| Element | Value | Note |
-|---|---|---|
-| Choke | 100 nH, 11.5 kohm parallel loss | from VPA to the drain |
-| C0 | three 3.23 pF MIMs in series (1.08 pF) | inner plates tied to the drain by 100 kohm |
-| L0 | 42.6 nH, 12.3 ohm | tank Q_L of 1.2 plus the excess reactance |
-| Ct | 1.20 pF | shunt arm, series resonant with Lt at 2f0 |
-| Lt | 6.33 nH, 1.82 ohm | |
-| Lm | 10.7 nH, 3.08 ohm | series arm to RFOUT, 50 ohm to 135 ohm |
+![pa waveforms at tt](pa_waveform.png)
 
-The network passes 84% of the drain-plane power to the load, by calculation at f0.
+*Transistors, extracted core, tt, VPA 1.8 V, code 11. Made by `make datasheet-plots`; the caption names the run.*
 
 ## Pins
 
@@ -45,15 +38,13 @@ The network passes 84% of the drain-plane power to the load, by calculation at f
 |---|---|---|
 | RFIN | RF input, AC coupled | 915 MHz from 50 ohm, 0 dBm available |
 | EN | static input, DVDD domain | high transmits, low turns every supply current off |
-| PSET1, PSET0 | static inputs, DVDD domain | switch units: 1 at 00, 3 at 01, 5 at 10, 7 at 11 |
+| PSET1, PSET0 | static inputs, DVDD domain | power code, see Modes |
 | RFOUT | RF output, DC blocked | 50 ohm load |
 | DVDD | supply | 1.71 V to 1.89 V |
 | VPA | supply | 1.8 V to 2.4 V |
 | VSS | ground | |
 
 Temperature is -40 C to 85 C, and there is no trim.
-
-PSET1 and PSET0 may change at any time, also while the PA transmits, and need no latch or resynchronisation to the carrier. The pset testbench steps the code from 11 to 00 and back at four carrier phases a quarter period apart. Each step back to 11 overshoots the drain for a few nanoseconds while the choke and tank current build up again, by at most 0.5 V over the steady peak, and both drains stay within their limits at every corner.
 
 ## Supplies and decoupling
 
@@ -66,13 +57,40 @@ The macro contains no supply decoupling, so the integrator must place a capacito
 
 The lead inductance sets the DVDD limit. The last stages draw their current in edges of about 50 ps, and behind 0.3 nH the DVDD pin rings by 164 mV peak to peak at ff_cold and VPA 2.4 V, up to 1.94 V. Behind 0.6 nH the ringing at tt doubles to 199 mV, which at ff_cold would take the thin devices past 1.98 V. The capacitance matters less, as long as the bond wire resonates with it well below the carrier (30 pF behind 1 nH resonates near 915 MHz and more than doubles the ringing). The choke passes little carrier current, so VPA needs only enough capacitance to hold the current steps at the EN edges.
 
-## Enable
+Output power and both efficiencies follow VPA as below. The supply power at VPA 2.4 V is 37.5 mW at tt.
 
-EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. After EN rises, VCAS charges through the divider and the output ramps up with it.
+![output power and efficiency against VPA](pa_vpa_sweep.png)
 
-EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up bench holds both drains within their limits at every corner.
+*Transistors, extracted core, code 11, four corners. Made by `make datasheet-plots`; the caption names the run.*
 
-## Enable and power ramp
+## Modes
+
+### Power codes
+
+PSET1 and PSET0 switch the slices on beside the main unit. The table and plot are at tt, VPA 1.8 V.
+
+| PSET1, PSET0 | Switch units | Output power | Drain efficiency | Total efficiency |
+|---|---|---|---|---|
+| 00 | 1 | 3.2 dBm | 28.1% | 25.0% |
+| 01 | 3 | 9.8 dBm | 59.1% | 53.0% |
+| 10 | 5 | 10.9 dBm | 66.1% | 57.8% |
+| 11 | 7 | 11.4 dBm | 68.7% | 58.4% |
+
+The network is tuned for code 11, so the lower codes lose efficiency as well as power. At codes 01 and 10 a further 2.9 and 1.7 points are lost in the disabled slices, whose thick devices conduct in reverse each time the drain dips below their floating MID. A VCAS for each slice, pulled low while the slice is off, would remove that loss, and is left for a later revision.
+
+PSET1 and PSET0 may change at any time, also while the PA transmits, and need no latch or resynchronisation to the carrier. The pset testbench steps the code from 11 to 00 and back at four carrier phases a quarter period apart. Each step back to 11 overshoots the drain for a few nanoseconds while the choke and tank current build up again, by at most 0.5 V over the steady peak, and both drains stay within their limits at every corner.
+
+![output power and efficiency at each power code](pa_power_codes.png)
+
+*Transistors, extracted core, tt, VPA 1.8 V. Made by `make datasheet-plots`; the caption names the run.*
+
+### Shutdown
+
+EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws 0.023 uA. ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open and VPA draws 0.11 uA.
+
+EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up testbench holds both drains within their limits at every corner.
+
+### Enable ramp
 
 ENI follows EN up within half a nanosecond and the switch starts at once, but VCAS starts from VSS and charges through the divider. Its time constant is roughly the two divider resistors in parallel times the capacitance on VCAS (22 pF of MIM plus the thick gates), tau = (R_upper || R_lower) C. VCAS settles at 0.959 DVDD, so reaching 0.95 DVDD takes about 4.7 tau. The table gives the times from ENI rising, without a carrier, at VPA 2.4 V.
 
@@ -83,45 +101,82 @@ ENI follows EN up within half a nanosecond and the switch starts at once, but VC
 | ss_cold | 108 ns | 300 ns | 506 ns |
 | ff_cold | 69 ns | 190 ns | 319 ns |
 
-The slow corners are slow because their resistors and MIM are both at the high end. The output power follows VCAS, and comes within 1 dB of its final value after about 2 tau. With the carrier present at VPA 2.4 V, RFOUT is within 1 dB after 159 ns and within 0.2 dB after 242 ns at tt, and after 267 ns and 399 ns at ss_hot. A burst should therefore start its data about 400 ns after EN rises, or 300 ns if 1 dB of power ramp is acceptable. While the switch conducts, the thick gates pull VCAS down by the ripple, to 0.920 DVDD to 0.929 DVDD at VPA 2.4 V over the four corners, and the switch was sized for VCAS at that level.
+The slow corners are slow because their resistors and MIM are both at the high end. The output power follows VCAS, and comes within 1 dB of its final value after about 2 tau. With the carrier present at VPA 2.4 V, RFOUT is within 1 dB after 159 ns and within 0.2 dB after 242 ns at tt, and after 267 ns and 399 ns at ss_hot. A burst should therefore start its data about 400 ns after EN rises, or 300 ns if 1 dB of power ramp is acceptable.
+
+## Network
+
+Inductors are lumped models of Q 20 at 915 MHz and capacitors are cap_mim_m3_1. The network is part of the macro's netlist, but its inductors lie outside the drawn core.
+
+| Element | Value | Note |
+|---|---|---|
+| Choke | 100 nH, 11.5 kohm parallel loss | from VPA to the drain |
+| C0 | three 3.23 pF MIMs in series (1.08 pF) | inner plates tied to the drain by 100 kohm |
+| L0 | 42.6 nH, 12.3 ohm | tank Q_L of 1.2 plus the excess reactance |
+| Ct | 1.20 pF | shunt arm, series resonant with Lt at 2f0 |
+| Lt | 6.33 nH, 1.82 ohm | |
+| Lm | 10.7 nH, 3.08 ohm | series arm to RFOUT, 50 ohm to 135 ohm |
+
+The network testbench runs ngspice's S-parameter analysis between the drain and RFOUT, with VPA at AC ground, and reads the Touchstone file with scikit-rf. Its figures at the four corners (schematic, the capacitors following the cap corner) are below. The harmonic impedances are what the drain sees from the network alone, and are several times the 140 ohm and 94 ohm of the drain capacitance at 2f0 and 3f0, so the harmonic current flows in the switch's capacitance as the chart assumes.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Project limit |
+|---|---|---|---|---|---|
+| Drain impedance at f0 (ohm) | 98.7 + j93.1 | 97.4 + j88.5 | 97.4 + j88.5 | 96.5 + j91.5 | within 4% of 97.8 + j93.0 |
+| Drain impedance at 2f0 (ohm) | 310 | 321 | 321 | 297 | at least 220 |
+| Drain impedance at 3f0 (ohm) | 546 | 560 | 560 | 532 | at least 320 |
+| Loss from drain to load at f0 (dB) | 0.83 | 0.87 | 0.87 | 0.82 | at most 0.95 |
+| Reflection into RFOUT, drain at the conjugate of Z_net (dB) | -21.2 | -25.1 | -25.1 | -18.8 | at most -15 |
+
+The output spectrum at tt holds the second harmonic 57.6 dB and the third 50.1 dB below the carrier.
+
+![output spectrum to 5f0](pa_spectrum.png)
+
+*Transistors, extracted core, tt, VPA 1.8 V, code 11. Made by `make datasheet-plots`; the caption names the run.*
+
+## Model
+
+The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes each of these from a simulation of the blocks at the same corner, runs the pa testbench once, and prints the difference in drain efficiency. The specification allows 4 points.
+
+| Corner | Model Pout | Transistor Pout | Model drain eff. | Transistor drain eff. | Difference | Switch edges, rise and fall (ps) |
+|---|---|---|---|---|---|---|
+| tt | 11.51 dBm | 11.37 dBm | 69.4% | 68.7% | 0.7 points | 125, 87 |
+| ss_hot | 11.23 dBm | 11.05 dBm | 65.9% | 64.4% | 1.5 points | 146, 110 |
+| ss_cold | 11.49 dBm | 11.27 dBm | 70.1% | 69.2% | 0.9 points | 148, 91 |
+| ff_cold | 11.91 dBm | 11.79 dBm | 72.2% | 72.0% | 0.3 points | 109, 70 |
+
+The model runs high everywhere, by 0.1 dB to 0.2 dB and up to 1.5 points. It takes the switch at the bias block's DC VCAS, where the transistors see VCAS dip by about 8% while they conduct, and its switch is quasi-static, so the charge that MID exchanges through the thick device costs it nothing.
+
+![model against transistors](model_vs_transistors.png)
+
+*Model and transistors (extracted core) at each corner. Made by `make model-plots`; the title names the run.*
+
+### Noise floor estimate
+
+The model bench also estimates the phase-noise floor that the input buffer and predriver add to the carrier. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from a .noise run at one DC point, where every stage of the buffer and the main lane is held at its crossing. The input-referred noise density S_in at f0 gives the floor L = S_in / A², with A the generator's amplitude. It leaves out the noise that changes over the cycle, noise folded in from DC and the harmonics (so flicker noise and the close-in skirt), supply noise, and the switch and network. It is a floor far from the carrier and not a phase-noise specification.
+
+| Corner | Input-referred density | Floor at 0 dBm in | Share of the res_high_po resistors |
+|---|---|---|---|
+| tt | 5.2 nV/rtHz | -161.7 dBc/Hz | 3.1% |
+| ss_hot | 6.9 nV/rtHz | -159.2 dBc/Hz | 3.4% |
+| ss_cold | 8.8 nV/rtHz | -157.1 dBc/Hz | 9.6% |
+| ff_cold | 3.9 nV/rtHz | -164.2 dBc/Hz | 2.8% |
+
+The buffer's first inverter gives most of the noise, then its feedback resistor, then the 50 ohm source.
+
+## Layout
+
+The seven units stand side by side in one row, each a column with the last stage at the bottom, the thin switch above it and the thick cascode on top, so the slices see the same surroundings. The drain bus runs over the cascodes on met3, met4 and met5, and VSS is a met3 and met4 plate over the last stages and the thin switches. The drive lines, EN, DVDD and VCAS enter from the left on met3, DRAIN is on met5 and VSS on met4. The core measures 77.6 um by 44.4 um.
+
+![louvra_core layout](louvra_core_layout.png)
+
+*The picture is made by `make layout-plot` from the GDS that `make layout` builds (met1 to met5, diffusion, poly and li shown).*
 
 ## Results
 
-The figures come from `signoff run signoff/louvra.toml` in the CI run of commit c3025d2 on a clean clone, 2026-12-23, at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold). The switch core is the drawn core, extracted with capacitance only; the other blocks are schematics with estimated wire loads. Rows are at VPA 1.8 V, 0 dBm in and code 11 unless stated. That run ended SIGNOFF OPEN, with model_agreement its one open row, and took 19 minutes 22 s on 8 cores.
+Rows are at VPA 1.8 V, 0 dBm in and code 11 unless the row says otherwise. The switch core is the drawn core, extracted with capacitance only, and the other blocks are schematics with estimated wire loads.
 
-| Row | Limit | Result |
-|---|---|---|
-| Output power into 50 ohm, every corner | at least 9 dBm | 11.05 dBm (ss_hot) to 11.79 dBm |
-| Output power at tt | at least 10 dBm | 11.37 dBm |
-| Cycle slips at DRVM against RFIN | 0 | 0 |
-| Drain efficiency, every corner | at least 40% | 64.4% (ss_hot) to 72.0% |
-| Total efficiency, every corner | at least 30% | 55.5% (ss_hot) to 60.6% |
-| Total supply power at tt, VPA 1.8 V to 2.4 V | at most 50 mW | 23.5 mW to 37.5 mW |
-| Second harmonic, every corner | at most -25 dBc | -41.8 dBc (ff_cold) or lower |
-| Third harmonic, every corner | at most -25 dBc | -46.0 dBc (ss_cold) or lower |
-| Thick drain peak over a burst, VPA 2.4 V | at most 9.5 V | 8.28 V (ff_cold) |
-| Thin drain peak over a burst, VPA 2.4 V | at most 1.98 V | 1.69 V (ff_cold) |
-| Thick and thin drain peaks, 8 mismatch samples at tt | at most 9.5 V and 1.98 V | 7.58 V and 1.45 V |
-| Buffer loop phase margin | at least 60 degrees | 89.7 degrees (ss_hot) |
-| Buffer bias settling from power-up | at most 1000 ns | 14.3 ns (ss_cold) |
-| Model against transistors, drain efficiency | at most 4 points | not built yet |
-| Stretch: drain efficiency at tt, extracted core | at least 55% | 68.7% |
-| Stretch: harmonics at tt | at most -30 dBc | -57.5 dBc and -50.2 dBc |
+<!-- results table: begin -->
+<!-- results table: end -->
 
-The project adds rows of its own.
-
-| Row | Limit | Result |
-|---|---|---|
-| Peak on one C0 MIM over a burst, whole DC on it, VPA 2.4 V | at most 5 V | 4.22 V (ff_cold) |
-| VPA current, EN high after a 500 ns carrier gap | at most 10 uA | 0.11 uA |
-| VPA current, EN low with the carrier present | at most 1 uA | 0.023 uA |
-| Drain peaks while DVDD ramps with EN tied to it, VPA 2.4 V | at most 9.5 V and 1.98 V | 7.88 V and 1.60 V (ff_cold) |
-| Drain peaks with PSET stepped 11 to 00 and back, VPA 2.4 V | at most 9.5 V and 1.98 V | 7.59 V and 1.58 V (ff_cold) |
-| Output power at codes 00, 01, 10 at tt | 1 to 4.5, 8.5 to 10.3, 10.3 to 11.3 dBm | 3.21, 9.76, 10.91 dBm |
-| Steady drain peak at every code at tt, VPA 2.4 V | at most 9.5 V | 6.97 V (code 11) |
-| Core alone: on-resistance, every corner (signoff/louvra_core.toml) | at most 10 ohm | 9.28 ohm (ss_hot) |
-| Core alone: drain capacitance at 1.8 V, every corner | at most 0.7 pF | 0.615 pF (ss_hot) |
-
-signoff/louvra_core.toml ended SIGNOFF PASS in the same run: DRC clean in Magic and KLayout, an LVS match in netgen, and the planted layout fault caught by LVS.
+signoff/louvra_core.toml holds the drawn core alone: DRC in Magic and KLayout, LVS in netgen, and the core's on-resistance (at most 10 ohm) and drain capacitance at 1.8 V (at most 0.7 pF) at every corner.
 
 The design notes hold the chart sweep, the crossing-corner runs on the schematic and on the extracted core, the mismatch samples beyond CI and each failure met on the way.

@@ -1,6 +1,6 @@
 # Design notes
 
-The record of the chart sweep comes first. Each entry after it is a failure met while designing Louvra, with its cause and the fix.
+The record of the chart sweep comes first. Each entry after it is a failure met while designing Louvra, with its cause and the fix, or a record that a limit or a choice rests on.
 
 ## High-frequency chart sweep at tt
 `make loadpull` sweeps the fundamental load Z1 at the intrinsic switch in magnitude and phase at tt, VPA 1.8 V. The network is replaced by a fixture that presents Z_net = 1/(1/Z1 - jwCds) at the drain at f0 only, with Cds = 0.548 pF measured on the core at 1.8 V, and a series resonator leaves the harmonics to Cds. The predriver and core are transistors, driven by a 60 ps edge at 915 MHz. Figures are the fundamental power in the fixture's resistor, its share of the VPA power, and the drain range, over the last 16 cycles of 60 ns. The table below is part of that run (the full grid is in build/loadpull/loadpull.csv and doc/loadpull.png).
@@ -192,4 +192,22 @@ With one device a finger, the extracted core held 161 transistors against the sc
 No sample parked the switch on after the carrier gaps, which would have shown as a large idle current and a thick drain peak well above the nominal 7.54 V.
 
 ## Run times
-One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s on the schematic core. On the extracted core, with its fingers merged, one pa run takes about 28 s and one burst run 7 to 8.5 minutes.
+One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s on the schematic core. On the extracted core, with its fingers merged, one pa run takes about 28 s and one burst run 7 to 8.5 minutes. One model bench run takes about 25 s on two threads, most of it the pa testbench, beside about 10 s for the bias, curves, C-V, gate-edge, network and noise runs.
+
+## Network limits
+The network testbench's project rows were set from two load sweeps at tt with `scripts/loadpull.py` on the schematic core. Moving Z_net 4.4% from the chart point in the worst direction cost 0.2 dB of drain-plane power, and a point of efficiency took 9%, so Z_net must stay within 4%. Shortening the sweep's series resonator until the drain saw about 215 ohm at 2f0 and 310 ohm at 3f0 cost a point of drain efficiency and raised the drain peak by about 0.5 V, which sets the floors of 220 ohm and 320 ohm. In that fixture the harmonic impedances carried 60 ohm to 100 ohm of resistance, where the real network is almost purely reactive, so those floors are on the safe side. The network's loss at f0 is 0.83 dB at tt (82.6% of the drain-plane power reaches the load), against 84% from the element values alone, because the choke's parallel loss and the resistors across C0 were left out of that sum.
+
+## The core's output curves flipped the bias latch
+The model bench first swept the core's drain and gate together with VCAS from the bias block itself. At ff_cold the full-drive curve showed -2.6 mA at -0.25 V drain where its neighbours gave -51 mA, and the on-resistance routine stopped on a curve that did not rise. Each new gate value restarted the sweep from the last solution, and on one restart the enable latch in the bias block fell into its other state, which turned VCAS off. The bias block now runs alone to its operating point, and the curves and the C-V run take VCAS from a source at that voltage.
+
+## Reading the chart for power
+The chart's first optimum was the highest fundamental power with the drain never negative, which the chapter uses. Here it ran to the smallest |Z1| of every sweep, because the switch can carry more current than the power needs, as the earlier sweep found. The chart is now read for the best drain-plane efficiency at the 17 mW that the drain must deliver. On the extracted core's parameters at tt the model puts that at 160 ohm and 40 degrees, 87.5% against 85.2% at the design point, with the drain peak at 6.23 V against 5.50 V at VPA 1.8 V. Scaled to VPA 2.4 V that is about 1 V more peak, and the burst leaves 1.2 V to the 9.5 V limit, so the network was not retuned.
+
+## Model against the transistors
+The model bench's first run agreed within 1.7 points at every corner, with the model high everywhere. Two effects account for most of it. The switch is described at the bias block's DC VCAS, while the pa testbench shows VCAS dipping to about 0.92 DVDD while the switch conducts. The switch model is quasi-static, so the charge that each unit's MID exchanges with the drain through the thick device costs no energy in the model. We left both in, because they are small against the 4 points allowed and the model is meant to stay simple.
+
+## Noise run bias
+The predriver noise estimate needs the chain at its crossing, but the buffer rests 0.2 V below the squaring stage's trip point, and at the plain operating point every later stage sits at a rail. A DC current into the buffer's input node alone could not place the switch gate at mid-supply, because the DC gain from there to the gate is near 1e14, more than a double resolves, and ngspice returned operating points that depended on its history. The noise testbench therefore also holds S and DRVM through 1 H chokes at voltages found by bisection where the holds carry no current, and then sets the input current so that the S hold carries none. At f0 the chokes are open, and making them 1000 H changed the gain by 1e-6. With the testbench's supply network in place the last stages' small-signal current fed back through DVDD into the first stage and made the crossing bistable, so DVDD is ideal in that run only.
+
+## Solver run time
+One harmonic-balance solve first took 1.5 s, almost all of it in 128 by 128 linear solves, because the BLAS library started a thread per core beside the running ngspice jobs. The model package sets one BLAS thread, and a solve now takes about 30 ms, so the 441-point chart takes about 10 s.
