@@ -137,6 +137,33 @@ def instance_paths(netlist_text, model):
 
 # deck
 
+def bisect(title, source, low, high, condition, result, rising=True):
+    """ngspice control lines that bisect a source's DC value until the condition flips."""
+    keep, move = ("low", "high") if rising else ("high", "low")
+    return f"""* {title}
+let low = {low}
+let high = {high}
+repeat {SEARCH_STEPS}
+  let mid = (low + high)/2
+  alter {source} dc = mid
+  op
+  if {condition}
+    set above = 1
+  else
+    set above = 0
+  end
+  destroy all
+  if $above = 1
+    let {keep} = mid
+  else
+    let {move} = mid
+  end
+end
+let {result} = (low + high)/2
+alter {source} dc = {result}
+"""
+
+
 def write_deck(header, netlist, vdd, gate, folder):
     half = vdd / 2
     deck = f"""Louvra predriver noise at the switch gate
@@ -188,71 +215,10 @@ set numdgt=12
 set above = 0
 let half = {half}
 
-* DRVM so that the gate is at mid-supply
-let low = 0
-let high = {vdd}
-repeat {SEARCH_STEPS}
-  let mid = (low + high)/2
-  alter vhd dc = mid
-  op
-  if v({gate}) > half
-    set above = 1
-  else
-    set above = 0
-  end
-  destroy all
-  if $above = 1
-    let low = mid
-  else
-    let high = mid
-  end
-end
-let drvm_hold_v = (low + high)/2
-alter vhd dc = drvm_hold_v
-
-* S so that the DRVM hold carries nothing
-let low = 0
-let high = {vdd}
-repeat {SEARCH_STEPS}
-  let mid = (low + high)/2
-  alter vhs dc = mid
-  op
-  if i(vhd) > 0
-    set above = 1
-  else
-    set above = 0
-  end
-  destroy all
-  if $above = 1
-    let low = mid
-  else
-    let high = mid
-  end
-end
-let s_hold_v = (low + high)/2
-alter vhs dc = s_hold_v
-
-* input current so that the S hold carries nothing
-let low = -100u
-let high = 100u
-repeat {SEARCH_STEPS}
-  let mid = (low + high)/2
-  alter ibias dc = mid
-  op
-  if i(vhs) > 0
-    set above = 1
-  else
-    set above = 0
-  end
-  destroy all
-  if $above = 1
-    let high = mid
-  else
-    let low = mid
-  end
-end
-let bias_current = (low + high)/2
-alter ibias dc = bias_current
+{bisect("DRVM so that the gate is at mid-supply", "vhd", 0, vdd, f"v({gate}) > half", "drvm_hold_v")}
+{bisect("S so that the DRVM hold carries nothing", "vhs", 0, vdd, "i(vhd) > 0", "s_hold_v")}
+{bisect("input current so that the S hold carries nothing", "ibias", -100e-6, 100e-6, "i(vhs) > 0",
+        "bias_current", rising=False)}
 echo {BEGIN}
 print bias_current s_hold_v drvm_hold_v
 echo {END}

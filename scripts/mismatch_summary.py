@@ -7,8 +7,9 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
+
+import configuration
 
 SAMPLE = re.compile(r"^(?P<where>.+?)[ _]sample[ _](?P<index>\d+)$")
 
@@ -19,22 +20,11 @@ class SummaryError(Exception):
 
 def load_rows(config):
     """Rows by name from a configuration and the files it includes, paths from the project's root."""
-    rows = {}
-
-    def read(path):
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise SummaryError(f"cannot read {path}: {error}")
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(name)
-        for spec in data.get("spec", []):
-            rows[spec["name"]] = spec
-
-    read(config)
-    return rows
+    try:
+        specs = configuration.tables(config)["spec"]
+    except configuration.ConfigError as error:
+        raise SummaryError(str(error))
+    return {spec["name"]: spec for spec in specs}
 
 
 def read_samples(folder):

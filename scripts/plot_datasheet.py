@@ -10,11 +10,12 @@ import shutil
 import subprocess
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import matplotlib
 import numpy as np
+
+import configuration
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -98,24 +99,13 @@ def read_figures(log, names=FIGURES):
 
 def load_corners(config):
     """{name: process} of the corners in a configuration and the files it includes."""
-    corners = {}
-
-    def read(path):
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise PlotError(f"cannot read {path}: {error}")
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(name)
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner.get("process", corner["name"])
-
-    read(config)
+    try:
+        corners = configuration.tables(config)["corner"]
+    except configuration.ConfigError as error:
+        raise PlotError(str(error))
     if not corners:
         raise PlotError(f"{config} names no corner")
-    return corners
+    return {corner["name"]: corner.get("process", corner["name"]) for corner in corners}
 
 
 def read_conditions(folder, corners):

@@ -6,8 +6,9 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+import configuration
 
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
@@ -20,23 +21,12 @@ class TableError(Exception):
 
 
 def load_rows(config):
-    """Rows by name from a configuration and the files it includes, in the order signoff reads them."""
-    rows = {}
-
-    def read(path):
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"cannot read {path}: {error}")
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(name)
-        for spec in data.get("spec", []):
-            rows[spec["name"]] = spec
-
-    read(config)
-    return rows
+    """Rows by name from a configuration and the files it includes, paths from the project's root."""
+    try:
+        specs = configuration.tables(config)["spec"]
+    except configuration.ConfigError as error:
+        raise TableError(str(error))
+    return {spec["name"]: spec for spec in specs}
 
 
 def read_values(spec):
