@@ -21,7 +21,7 @@ model: layout
 
 # design chart and model-against-transistor figure, from one model run at every corner
 MODEL_RUN := signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
-MODEL_NAME = $(MODEL_RUN) at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo +changes)
+MODEL_NAME := $(MODEL_RUN) at $(shell git rev-parse --short HEAD)$(shell test -z "$$(git status --porcelain -- . ':!doc/*.png')" || echo +changes)
 
 model-plots: layout
 	$(MODEL_RUN)

@@ -202,7 +202,9 @@ def git(*words):
 
 
 def commit():
-    return git("rev-parse", "--short", "HEAD") + "+changes" * bool(git("status", "--porcelain"))
+    # the plots being written are not a change to what made them
+    changed = git("status", "--porcelain", "--", ".", ":!doc/*.png")
+    return git("rev-parse", "--short", "HEAD") + "+changes" * bool(changed)
 
 
 def caption(out, runs, version, extra=""):
