@@ -14,11 +14,11 @@ The output stage is Sokal's shunt-C, series-tuned Class E. The switch drives the
 
 An ideal Class E drain swings to 3.562 VPA, which is 8.5 V at VPA 2.4 V. The nfet_01v8 is fast but stands only 1.98 V, and the nfet_g5v0d10v5 stands the swing but needs more gate voltage than DVDD to switch well. The switch is therefore a thin nfet_01v8 that switches at DVDD logic levels, under a thick nfet_g5v0d10v5 whose gate (VCAS) is held at 0.96 DVDD. The thick device holds the node between them (MID) below VCAS minus its threshold, about 1 V, and takes the rest of the drain swing. VCAS comes from a res_high_po divider with 22 pF of MIM decoupling. The thick devices pull it down by about 8% while they conduct, so the switch was sized for VCAS at 0.92 DVDD.
 
-The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block).
+The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block, from the model bench runs of `make model-plots` at c9b7144).
 
 ### Why it runs above its maximum Class E frequency
 
-The cascode pays for its voltage with capacitance. The drain capacitance is 0.62 pF at 1.8 V on the extracted core, and 2.5 pF to 2.7 pF below 0.6 V, where the thick device conducts and MID is seen through it. The ideal design for the 17.6 mW that the drain must deliver asks for R = 106 ohm and C1 = 0.30 pF, so the switch alone is already twice the ideal shunt capacitance. The maximum Class E frequency, I_max/(56.5 C1 VDD) with the switch's own capacitance, is about 430 MHz, and the stage runs at 2.1 times it. Zero-voltage switching is then out of reach, and the drain still holds some charge when the switch closes.
+The cascode pays for its voltage with capacitance. The drain capacitance is 0.62 pF at 1.8 V on the extracted core at tt, and 2.5 pF to 2.7 pF below 0.6 V, where the thick device conducts and MID is seen through it. The ideal design for the 17.6 mW that the drain must deliver asks for R = 106 ohm and C1 = 0.30 pF, so the switch alone is already twice the ideal shunt capacitance. The maximum Class E frequency, I_max/(56.5 C1 VDD) with the switch's own capacitance, is about 430 MHz, and the stage runs at 2.1 times it. Zero-voltage switching is then out of reach, and the drain still holds some charge when the switch closes.
 
 The stage is tuned instead with the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the switch, with its capacitance in parallel, is chosen in magnitude and phase for the power needed with the drain never below zero, and the harmonics are left to the drain capacitance and the network. The chart below comes from the Class E model at tt with the extracted core's parameters. Power rises as |Z1| falls, so we read it at the power the output needs: the design point |Z1| = 175 ohm at 20 degrees gives 17.5 mW at the drain at 85% drain-plane efficiency. The model places the best efficiency at that power near 160 ohm and 40 degrees, 2.3 points higher, but with 0.7 V more drain peak at VPA 1.8 V. At VPA 2.4 V that is about 1 V, most of the 1.2 V between the worst burst peak and the thick device's 9.5 V, so the design point stays. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, choke included, with the 0.548 pF of the schematic core it was tuned to.
 
@@ -67,7 +67,7 @@ Output power and both efficiencies follow VPA as below. The supply power at VPA 
 
 ### Power codes
 
-PSET1 and PSET0 switch the slices on beside the main unit. The table and plot are at tt, VPA 1.8 V.
+PSET1 and PSET0 switch the slices on beside the main unit. The table and plot are at tt, VPA 1.8 V, from the pa testbench on the extracted core in `make datasheet-plots` at c9b7144.
 
 | PSET1, PSET0 | Switch units | Output power | Drain efficiency | Total efficiency |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ PSET1 and PSET0 may change at any time, also while the PA transmits, and need no
 
 ### Shutdown
 
-EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws 0.023 uA. ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open and VPA draws 0.11 uA.
+EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws well under the 1 uA that the burst testbench holds it to (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open and VPA draws well under 10 uA (see Results).
 
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up testbench holds both drains within their limits at every corner.
 
@@ -116,7 +116,7 @@ Inductors are lumped models of Q 20 at 915 MHz and capacitors are cap_mim_m3_1. 
 | Lt | 6.33 nH, 1.82 ohm | |
 | Lm | 10.7 nH, 3.08 ohm | series arm to RFOUT, 50 ohm to 135 ohm |
 
-The network testbench runs ngspice's S-parameter analysis between the drain and RFOUT, with VPA at AC ground, and reads the Touchstone file with scikit-rf. Its figures at the four corners (schematic, the capacitors following the cap corner) are below. The harmonic impedances are what the drain sees from the network alone, and are several times the 140 ohm and 94 ohm of the drain capacitance at 2f0 and 3f0, so the harmonic current flows in the switch's capacitance as the chart assumes.
+The network testbench runs ngspice's S-parameter analysis between the drain and RFOUT, with VPA at AC ground, and reads the Touchstone file with scikit-rf. Its figures at the four corners (schematic, the capacitors following the cap corner) are below, from `signoff sim signoff/louvra.toml network --corner tt,ss_hot,ss_cold,ff_cold` at 3a39db4. The harmonic impedances are what the drain sees from the network alone, and are several times the 140 ohm and 94 ohm of the drain capacitance at 2f0 and 3f0, so the harmonic current flows in the switch's capacitance as the chart assumes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Project limit |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The output spectrum at tt holds the second harmonic 57.6 dB and the third 50.1 d
 
 ## Model
 
-The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes each of these from a simulation of the blocks at the same corner, runs the pa testbench once, and prints the difference in drain efficiency. The specification allows 4 points.
+The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes each of these from a simulation of the blocks at the same corner, runs the pa testbench once, and prints the difference in drain efficiency. The specification allows 4 points. The tables below come from the model bench runs of `make model-plots` at c9b7144, with the extracted core.
 
 | Corner | Model Pout | Transistor Pout | Model drain eff. | Transistor drain eff. | Difference | Switch edges, rise and fall (ps) |
 |---|---|---|---|---|---|---|

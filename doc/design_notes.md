@@ -197,6 +197,9 @@ One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt
 ## Network limits
 The network testbench's project rows were set from two load sweeps at tt with `scripts/loadpull.py` on the schematic core. Moving Z_net 4.4% from the chart point in the worst direction cost 0.2 dB of drain-plane power, and a point of efficiency took 9%, so Z_net must stay within 4%. Shortening the sweep's series resonator until the drain saw about 215 ohm at 2f0 and 310 ohm at 3f0 cost a point of drain efficiency and raised the drain peak by about 0.5 V, which sets the floors of 220 ohm and 320 ohm. In that fixture the harmonic impedances carried 60 ohm to 100 ohm of resistance, where the real network is almost purely reactive, so those floors are on the safe side. The network's loss at f0 is 0.83 dB at tt (82.6% of the drain-plane power reaches the load), against 84% from the element values alone, because the choke's parallel loss and the resistors across C0 were left out of that sum.
 
+## Harmonic balance rather than shooting
+The plan closed the model's period by shooting, which needs the network as a circuit in the time domain. The network is known to the model only by its S-parameters at the 64 harmonics, from the same analysis that the network testbench runs, so the model closes the period in the frequency domain instead. Newton's method sets the drain voltage's harmonics so that the switch, Cds and network currents cancel at every harmonic, with the switch and Cds evaluated at 512 points in time. On an ideal switch and the ideal load it gives the chapter's 3.562 VDD peak and 0.5768 VDD²/R within 1%, and tests/test_model.py holds them to 1% and 2%.
+
 ## The core's output curves flipped the bias latch
 The model bench first swept the core's drain and gate together with VCAS from the bias block itself. At ff_cold the full-drive curve showed -2.6 mA at -0.25 V drain where its neighbours gave -51 mA, and the on-resistance routine stopped on a curve that did not rise. Each new gate value restarted the sweep from the last solution, and on one restart the enable latch in the bias block fell into its other state, which turned VCAS off. The bias block now runs alone to its operating point, and the curves and the C-V run take VCAS from a source at that voltage.
 
