@@ -27,7 +27,7 @@ RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core                 choke
 
 ## Results
 
-At every corner of the specification Louvra delivers 11.05 dBm to 11.79 dBm into 50 ohms at VPA 1.8 V with 64% to 72% drain efficiency, and the Class E model agrees with the transistors within 1.5 points of drain efficiency. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.
+At every corner of the specification Louvra delivers 11.05 dBm (ss_hot) or more into 50 ohms at VPA 1.8 V with at least 64.4% drain efficiency, and the Class E model agrees with the transistors within 1.5 points of drain efficiency. These figures come from the CI run of commit 3a39db4 on a clean clone, in which `signoff run` ended SIGNOFF PASS on both configurations. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.
 
 ## Use
 
