@@ -21,13 +21,13 @@ model: layout
 
 # design chart and model-against-transistor figure, from one model run at every corner
 MODEL_RUN := signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
-MODEL_NAME := $(MODEL_RUN) at $(shell git rev-parse --short HEAD)$(shell test -z "$$(git status --porcelain -- . ':!doc/*.png')" || echo +changes)
 
+# The run is named once, before either plot is written, so that the first plot does not mark the tree as changed.
 model-plots: layout
 	$(MODEL_RUN)
-	$(PYTHON) -m model.chart build/model/spec/model/tt/parameters.json --out doc/design_chart.png \
-		--run "$(MODEL_NAME)"
-	$(PYTHON) scripts/plot_model.py build/model --out doc/model_vs_transistors.png --run "$(MODEL_NAME)"
+	name="$(MODEL_RUN) at $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':!doc/*.png')" || echo +changes)"; \
+	$(PYTHON) -m model.chart build/model/spec/model/tt/parameters.json --out doc/design_chart.png --run "$$name" && \
+	$(PYTHON) scripts/plot_model.py build/model --out doc/model_vs_transistors.png --run "$$name"
 
 core: layout
 	signoff sim signoff/louvra_core.toml core --corner $(CORNER)
