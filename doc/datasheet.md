@@ -26,7 +26,7 @@ The stage is tuned instead with the high-frequency design chart of Cipriani, Col
 
 *Model, tt, extracted core parameters. Made by `make model-plots`; the title names the run.*
 
-The waveforms below show the stage above fmax. The drain falls to near zero just after the switch closes, and the switch current starts with the discharge of the drain capacitance.
+The waveforms below show the stage above fmax. When DRVM falls and the switch closes, the drain is still near 2 V, and the switch discharges it, which the ideal stage avoids. The current plotted is the one that the choke and the tank deliver to the drain, so it does not show that discharge, which stays between the drain capacitance and the switch.
 
 ![pa waveforms at tt](pa_waveform.png)
 
@@ -76,7 +76,7 @@ PSET1 and PSET0 switch the slices on beside the main unit. The table and plot ar
 | 10 | 5 | 10.9 dBm | 66.1% | 57.8% |
 | 11 | 7 | 11.4 dBm | 68.7% | 58.4% |
 
-The network is tuned for code 11, so the lower codes lose efficiency as well as power. At codes 01 and 10 a further 2.9 and 1.7 points are lost in the disabled slices, whose thick devices conduct in reverse each time the drain dips below their floating MID. A VCAS for each slice, pulled low while the slice is off, would remove that loss, and is left for a later revision.
+The network is tuned for code 11, so the lower codes lose efficiency as well as power. At codes 01 and 10 a further 2.9 and 1.7 points (measured on the schematic core, see the design notes) are lost in the disabled slices, whose thick devices conduct in reverse each time the drain dips below their floating MID. A VCAS for each slice, pulled low while the slice is off, would remove that loss, and is left for a later revision.
 
 PSET1 and PSET0 may change at any time, also while the PA transmits, and need no latch or resynchronisation to the carrier. The pset testbench steps the code from 11 to 00 and back at four carrier phases a quarter period apart. Each step back to 11 overshoots the drain for a few nanoseconds while the choke and tank current build up again, by at most 0.5 V over the steady peak, and both drains stay within their limits at every corner.
 
@@ -151,7 +151,7 @@ The model runs high everywhere, by 0.1 dB to 0.2 dB and up to 1.5 points. It tak
 
 ### Noise floor estimate
 
-The model bench also estimates the phase-noise floor that the input buffer and predriver add to the carrier. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from a .noise run at one DC point, where every stage of the buffer and the main lane is held at its crossing. The input-referred noise density S_in at f0 gives the floor L = S_in / A², with A the generator's amplitude. It leaves out the noise that changes over the cycle, noise folded in from DC and the harmonics (so flicker noise and the close-in skirt), supply noise, and the switch and network. It is a floor far from the carrier and not a phase-noise specification.
+The model bench also estimates the phase-noise floor that the input buffer and predriver add to the carrier. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from a .noise run at one DC point, where every stage of the buffer and the main lane is held at its crossing by DC holds in the testbench, with DVDD ideal. The input-referred noise density S_in at f0 gives the floor L = S_in / A², with A the generator's amplitude. It leaves out the noise that changes over the cycle, noise folded in from DC and the harmonics (so flicker noise and the close-in skirt), supply noise, and the switch and network. It is a floor far from the carrier and not a phase-noise specification.
 
 | Corner | Input-referred density | Floor at 0 dBm in | Share of the res_high_po resistors |
 |---|---|---|---|
