@@ -9,15 +9,12 @@ CORNER ?= tt
 
 sim: pa
 
-pa burst startup stability powerup pset: layout
+pa burst startup stability powerup pset model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the network alone, no layout needed
 network:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-model: layout
-	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # design chart and model-against-transistor figure, from one model run at every corner
 MODEL_RUN := signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model

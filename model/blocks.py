@@ -4,18 +4,18 @@ Each deck includes the corner's header and the cells' netlist as signoff hands t
 command bench, so the core is the extracted one wherever the configuration says so.
 """
 
-import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 
 import numpy as np
 
+from model import spice
+from model.load import F0
+from model.spice import SimulationError
 from model.switch import DrainCapacitance, GateDrive, OutputCurves
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-F0 = 915e6
 UNITS = ("xum0", "xua0", "xua1", "xub0", "xub1", "xub2", "xub3")
 
 CURVE_DRAIN = (-0.3, 3.0, 0.05)
@@ -23,11 +23,6 @@ CURVE_GATE_STEPS = 18
 CV_DRAIN = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6, 1.8,
             2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
 EDGE_CYCLES = 8
-EDGE_STOP = 40e-9
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -130,85 +125,45 @@ def cv_deck(corner, vcas):
     return deck(corner, "core drain capacitance", "\n".join(lines))
 
 
-def edges_deck(corner):
-    supplies = open(os.path.join(ROOT, "bench", "supplies.inc")).read()
-    amplitude = math.sqrt(0.4 * 10 ** (corner.pin_dbm / 10))
-    gate = corner.gate_nodes("xc")[0]
-    start = EDGE_STOP - (EDGE_CYCLES + 1) / F0
-    # The drain returns to VPA through a resistor rather than the network, so the gate
-    # edges are those of the predriver and core with no Class E waveform behind them.
-    # The wire loads on S and VCAS are the top level's.
-    body = f"""VDVDD DVDD_SRC 0 {corner.vdd}
-{supplies}
-VRF EMF 0 SIN(0 {amplitude:.6f} {F0})
-RRF EMF RFIN 50
-VEN EN 0 {corner.vdd}
-VP0 PSET0 0 {corner.vdd}
-VP1 PSET1 0 {corner.vdd}
-XBUF RFIN EN S DVDD 0 louvra_inbuf
-XDRV S ENI PSET0 PSET1 DRVM DRV0 DRV1 DVDD 0 louvra_predrv
-XC DRVM DRV0 DRV1 ENI VCAS DRAIN DVDD 0 louvra_core
-XB EN VCAS ENI DVDD 0 louvra_bias
-RDRAIN VPA DRAIN 150
-CWS S 0 10f
-CWV VCAS 0 20f
-.nodeset v(xb.q)={corner.vdd} v(xb.qb)=0
-.control
-set num_threads=1
-tran 1p {EDGE_STOP} {start} 5p
-wrdata edges.txt v({gate}) v(dvdd)
-.endc"""
-    return deck(corner, "gate edges of predriver and core", body)
+def bench_deck(corner, name, before_end=()):
+    """A project bench deck with its includes resolved as signoff resolves them.
 
-
-def bench_deck(corner, name, include_lines):
-    """A project bench deck with its own includes resolved as signoff resolves them."""
+    The library cells' own schematics are dropped, because the netlist holds the cells;
+    every other include is read in. Lines in before_end go at the end of the control block.
+    """
     text = open(os.path.join(ROOT, "bench", f"{name}.sp")).read()
     title, _, rest = text.partition("\n")
     out = []
     for line in rest.splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match and match.group(1) in include_lines:
-            replacement = include_lines[match.group(1)]
-            if replacement is not None:
-                out.append(open(os.path.join(ROOT, replacement)).read())
+        if match and re.fullmatch(r"schematic/louvra_\w+\.spice", match.group(1)):
             continue
-        if match and match.group(1).startswith("bench/"):
-            out.append(open(os.path.join(ROOT, match.group(1))).read())
+        if match:
+            line = open(os.path.join(ROOT, match.group(1))).read()
+        elif line.strip().lower() == ".endc":
+            out += list(before_end)
+        elif line.strip().lower() == ".end":
             continue
         out.append(line)
-    body = "\n".join(out)
-    body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
-    return deck(corner, title.lstrip("* ").strip(), body)
+    return deck(corner, title.lstrip("* ").strip(), "\n".join(out))
 
 
 def pa_deck(corner):
-    return bench_deck(corner, "pa", {"schematic/louvra.spice": "schematic/louvra.spice"})
+    """The pa testbench, also writing the main unit's gate for the model's edges."""
+    gate = corner.gate_nodes("xdut.xcore")[0]
+    return bench_deck(corner, "pa", [f"wrdata gate.txt v({gate}) v(dvdd)"])
 
 
 def network_deck(corner):
-    return bench_deck(corner, "network", {"schematic/louvra_network.spice": None})
+    return bench_deck(corner, "network")
 
 
 # runs
 
-def run(corner, name, text, environ=None):
-    """Run one deck in its own folder under the bench's; a failed run raises."""
-    folder = os.path.abspath(os.path.join(corner.folder, name))
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    environment = dict(environ or os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                          env=environment)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|"
-                                         r"doanalyses: .*failed|timestep too small", log):
-        raise SimulationError(f"{name}: ngspice failed, see {folder}/{name}.log")
-    return folder, log
+def run(corner, name, text):
+    """Run one deck in its own folder under the bench's."""
+    folder = os.path.join(os.path.abspath(corner.folder), name)
+    return folder, spice.run(folder, name, text)
 
 
 def read_columns(path, columns):
@@ -278,8 +233,8 @@ def parse_cv(log):
     return DrainCapacitance(voltage, capacitance)
 
 
-def parse_edges(folder, vdd):
-    data = read_columns(os.path.join(folder, "edges.txt"), 4)
+def parse_edges(folder):
+    data = read_columns(os.path.join(folder, "gate.txt"), 4)
     time, gate, supply = data[:, 0], data[:, 1], data[:, 3]
     return gate_drive(time, gate, np.mean(supply))
 

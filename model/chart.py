@@ -16,10 +16,8 @@ import sys
 import numpy as np
 
 from model import parameters as model_parameters
-from model.load import z1_from_net, z_net
+from model.load import DESIGN_Z1, z1_from_net, z_net
 from model.solver import NoConvergence
-
-DESIGN_Z1 = cmath.rect(175.0, math.radians(20.0))
 
 
 def sweep(parameters, magnitudes, phases):

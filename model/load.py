@@ -5,6 +5,10 @@ import math
 
 F0 = 915e6
 
+# the chart point that the network is tuned to, with the schematic core's Cds at 1.8 V
+DESIGN_Z1 = cmath.rect(175.0, math.radians(20.0))
+DESIGN_CDS = 0.548e-12
+
 
 def _check_capacitance(cds):
     if not math.isfinite(cds) or cds < 0:

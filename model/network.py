@@ -5,7 +5,8 @@ import os
 import numpy as np
 import skrf
 
-F0 = 915e6
+from model.load import F0
+
 FREQUENCY_TOLERANCE_HZ = 5.0
 
 

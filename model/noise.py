@@ -2,13 +2,13 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-F0 = 915e6
+from model import spice
+from model.load import F0
+
 SOURCE_OHMS = 50.0
 BOLTZMANN = 1.380649e-23
 
@@ -164,7 +164,7 @@ alter {source} dc = {result}
 """
 
 
-def write_deck(header, netlist, vdd, gate, folder):
+def deck_text(header, netlist, vdd, gate):
     half = vdd / 2
     deck = f"""Louvra predriver noise at the switch gate
 .include {Path(header).resolve()}
@@ -244,29 +244,7 @@ echo {END}
 .endc
 .end
 """
-    path = Path(folder) / "noise.sp"
-    path.write_text(deck)
-    return path
-
-
-def run_ngspice(deck):
-    folder = deck.parent
-
-    # Use the same compatibility mode as signoff's own runs. It changes some of the kit's
-    # device capacitances, and the gain at f0 with them.
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise NoiseError("ngspice is not on the path") from error
-    log = done.stdout + done.stderr
-    (folder / "noise.log").write_text(log)
-    if done.returncode != 0:
-        raise NoiseError(f"ngspice exited with {done.returncode}, see {folder / 'noise.log'}")
-    return log
+    return deck
 
 
 # output
@@ -430,7 +408,10 @@ def run(header, netlist, vdd, pin_dbm, folder):
     if not thick_paths:
         raise NoiseError("no thick switch found in the core")
 
-    log = run_ngspice(write_deck(header, netlist, vdd, gate, folder))
+    try:
+        log = spice.run(folder, "noise", deck_text(header, netlist, vdd, gate))
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from error
     check_log(log)
     return summarize(parse_values(log), vdd, pin_dbm, circuit_kelvin(log), poly_paths, thick_paths)
 

@@ -5,10 +5,9 @@ import math
 
 import numpy as np
 
+from model.load import F0
 from model.solver import Network, Stage
 from model.switch import DrainCapacitance, GateDrive, OutputCurves
-
-F0 = 915e6
 
 
 def save(path, corner, vdd, curves, capacitance, gate, network, vcas):

@@ -25,3 +25,8 @@ def tables(path, kinds=("spec", "corner")):
 
     read(path)
     return found
+
+
+def rows(path):
+    """[[spec]] rows by name, from the configuration and its includes."""
+    return {spec["name"]: spec for spec in tables(path, ("spec",))["spec"]}

@@ -14,17 +14,8 @@ import configuration
 SAMPLE = re.compile(r"^(?P<where>.+?)[ _]sample[ _](?P<index>\d+)$")
 
 
-class SummaryError(Exception):
+class SummaryError(configuration.ConfigError):
     pass
-
-
-def load_rows(config):
-    """Rows by name from a configuration and the files it includes, paths from the project's root."""
-    try:
-        specs = configuration.tables(config)["spec"]
-    except configuration.ConfigError as error:
-        raise SummaryError(str(error))
-    return {spec["name"]: spec for spec in specs}
 
 
 def read_samples(folder):
@@ -131,10 +122,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        rows = load_rows(args.config)
+        rows = configuration.rows(args.config)
         samples = [sample for folder in args.folders for sample in read_samples(folder)]
         results = summarise(rows, samples, args.samples)
-    except SummaryError as error:
+    except configuration.ConfigError as error:
         print(f"mismatch_summary: {error}", file=sys.stderr)
         return 2
 

@@ -18,8 +18,8 @@ from model.solver import Network, NoConvergence  # noqa: E402
 HARMONICS = 64
 
 
-def switch_runs(corner):
-    """Output curves, C-V, gate edges, network and noise, one after another on one thread."""
+def block_runs(corner):
+    """Bias, output curves, C-V, network and noise, one after another on one thread."""
     _, log = blocks.run(corner, "bias", blocks.bias_deck(corner))
     vcas = blocks.parse_bias(log, corner.vdd)
 
@@ -29,9 +29,6 @@ def switch_runs(corner):
     _, log = blocks.run(corner, "cv", blocks.cv_deck(corner, vcas))
     capacitance = blocks.parse_cv(log)
 
-    folder, _ = blocks.run(corner, "edges", blocks.edges_deck(corner))
-    gate = blocks.parse_edges(folder, corner.vdd)
-
     folder, _ = blocks.run(corner, "network", blocks.network_deck(corner))
     touchstone = sparams.read(os.path.join(folder, "network.s2p"))
     s = sparams.at_harmonics(touchstone, np.arange(1, HARMONICS + 1))
@@ -39,25 +36,26 @@ def switch_runs(corner):
 
     floor = noise.run(corner.header, corner.netlist, corner.vdd, corner.pin_dbm,
                       os.path.join(corner.folder, "noise"))
-    return curves, vcas, capacitance, gate, load, floor
+    return curves, vcas, capacitance, load, floor
 
 
 def transistor_run(corner):
-    _, log = blocks.run(corner, "pa", blocks.pa_deck(corner))
+    """The pa testbench, whose gate waveform also gives the model its switch edges."""
+    folder, log = blocks.run(corner, "pa", blocks.pa_deck(corner))
     found = blocks.figures(log)
     missing = [name for name in ("pout_dbm", "drain_eff_pct", "drain_max_v") if name not in found]
     if missing:
         raise blocks.SimulationError(f"the pa run printed no {', '.join(missing)}")
-    return found
+    return found, blocks.parse_edges(folder)
 
 
 def main():
     corner = blocks.Corner.from_environment()
     with ThreadPoolExecutor(2) as pool:
         transistors = pool.submit(transistor_run, corner)
-        switch = pool.submit(switch_runs, corner)
-        curves, vcas, capacitance, gate, load, floor = switch.result()
-        pa = transistors.result()
+        others = pool.submit(block_runs, corner)
+        curves, vcas, capacitance, load, floor = others.result()
+        pa, gate = transistors.result()
 
     name = os.environ.get("SIGNOFF_CORNER", "")
     parameters.save(os.path.join(corner.folder, "parameters.json"), name, corner.vpa, curves,

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Drain impedance, harmonic impedances and loss of the load network from its S-parameters."""
 
-import cmath
 import math
 import os
 import sys
@@ -12,18 +11,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import network  # noqa: E402
-from model.load import z_net  # noqa: E402
+from model.load import DESIGN_CDS, DESIGN_Z1, z_net  # noqa: E402
 
-# chart point of doc/datasheet.md, section How it works
-Z1 = cmath.rect(175, math.radians(20))
-CDS = 0.548e-12
 RLOAD = 50.0
 
 
 def figures(path):
     net = network.read(path)
     z0 = network.reference(net)
-    design = z_net(Z1, CDS)
+    design = z_net(DESIGN_Z1, DESIGN_CDS)
 
     s = network.at_harmonics(net, [1, 2, 3])
     drain = network.impedance(s, RLOAD, port=1, z0=z0)

@@ -3,10 +3,11 @@
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
+
+import plot_datasheet
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 NEEDED = ("model_drain_eff_pct", "pa_drain_eff_pct", "model_pout_dbm", "pa_pout_dbm",
@@ -14,18 +15,10 @@ NEEDED = ("model_drain_eff_pct", "pa_drain_eff_pct", "model_pout_dbm", "pa_pout_
 
 
 def read_figures(path):
-    if not os.path.exists(path):
-        raise SystemExit(f"plot_model: no {path}")
-    found = {}
-    for name, value in re.findall(r"(?m)^([a-z_0-9]+) = (\S+)$", open(path).read()):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise SystemExit(f"plot_model: {path}: {name} = {value} is not a number")
-    missing = [name for name in NEEDED if name not in found]
-    if missing:
-        raise SystemExit(f"plot_model: {path} has no {', '.join(missing)}")
-    return found
+    try:
+        return plot_datasheet.read_figures(path, NEEDED)
+    except plot_datasheet.PlotError as error:
+        raise SystemExit(f"plot_model: {error}")
 
 
 def main():

@@ -16,17 +16,8 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
-class TableError(Exception):
+class TableError(configuration.ConfigError):
     pass
-
-
-def load_rows(config):
-    """Rows by name from a configuration and the files it includes, paths from the project's root."""
-    try:
-        specs = configuration.tables(config)["spec"]
-    except configuration.ConfigError as error:
-        raise TableError(str(error))
-    return {spec["name"]: spec for spec in specs}
 
 
 def read_values(spec):
@@ -169,14 +160,14 @@ def main(argv=None):
         print(f"results_table: '{args.commit}' is not a commit", file=sys.stderr)
         return 2
     try:
-        lines = results(args.spec, load_rows(args.config))
+        lines = results(args.spec, configuration.rows(args.config))
         try:
             text = Path(args.document).read_text()
         except OSError as error:
             raise TableError(f"cannot read {args.document}: {error.strerror}")
         block = render(lines, args.config, args.commit)
         Path(args.document).write_text(replace_block(text, block, args.document))
-    except TableError as error:
+    except configuration.ConfigError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 2
     print(f"results_table: {len(lines)} rows written to {args.document}")

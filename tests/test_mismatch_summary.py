@@ -39,7 +39,7 @@ def config(tmp_path):
 
 
 def summary(config, folder, expected=None):
-    rows = mismatch_summary.load_rows(config)
+    rows = mismatch_summary.configuration.rows(config)
     return mismatch_summary.summarise(rows, mismatch_summary.read_samples(folder), expected)
 
 

@@ -130,7 +130,7 @@ def test_missing_table_fails(run, name):
 def test_missing_cells_fails(run):
     (run / "spec" / "pa" / "ss_hot" / "cells.spice").unlink()
     with pytest.raises(results_table.TableError, match="cells.spice"):
-        results_table.results(run / "spec", results_table.load_rows(run / "louvra.toml"))
+        results_table.results(run / "spec", results_table.configuration.rows(run / "louvra.toml"))
 
 
 @pytest.mark.parametrize("value", ["11,05", "nan", ""])
@@ -146,14 +146,14 @@ def test_tables_of_two_runs_fail(run):
     lines = [line.replace("ss_hot,11.05,", "ss_hot,10.85,") for line in VALUES]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     with pytest.raises(results_table.TableError, match="not from one run"):
-        results_table.results(run / "spec", results_table.load_rows(run / "louvra.toml"))
+        results_table.results(run / "spec", results_table.configuration.rows(run / "louvra.toml"))
 
 
 def test_unknown_row_fails(run):
     lines = [line.replace("Total supply power |", "Supply power |") for line in TABLE]
     (run / "spec" / "table.md").write_text("\n".join(lines) + "\n")
     with pytest.raises(results_table.TableError, match="Supply power"):
-        results_table.results(run / "spec", results_table.load_rows(run / "louvra.toml"))
+        results_table.results(run / "spec", results_table.configuration.rows(run / "louvra.toml"))
 
 
 @pytest.mark.parametrize("document", [

@@ -134,7 +134,7 @@ The output spectrum at tt holds the second harmonic 57.6 dB and the third 50.1 d
 
 ## Model
 
-The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes each of these from a simulation of the blocks at the same corner, runs the pa testbench once, and prints the difference in drain efficiency. The specification allows 4 points. The tables below come from the model bench runs of `make model-plots` at c9b7144, with the extracted core.
+The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes the output curves, the C-V curve and the network from simulations of the blocks at the same corner. It runs the pa testbench once, which gives both the transistor figures and the main unit's gate waveform for the edges, and prints the difference in drain efficiency. The specification allows 4 points. The tables below come from the model bench runs of `make model-plots` at c9b7144, with the extracted core.
 
 | Corner | Model Pout | Transistor Pout | Model drain eff. | Transistor drain eff. | Difference | Switch edges, rise and fall (ps) |
 |---|---|---|---|---|---|---|

@@ -192,7 +192,7 @@ With one device a finger, the extracted core held 161 transistors against the sc
 No sample parked the switch on after the carrier gaps, which would have shown as a large idle current and a thick drain peak well above the nominal 7.54 V.
 
 ## Run times
-One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s on the schematic core. On the extracted core, with its fingers merged, one pa run takes about 28 s and one burst run 7 to 8.5 minutes. One model bench run takes about 25 s on two threads, most of it the pa testbench, beside about 10 s for the bias, curves, C-V, gate-edge, network and noise runs.
+One pa run at tt took 18.6 s of CPU time (budget 3 minutes). One burst run at tt took 4 minutes 8 s of CPU time (budget 6 minutes) for 1.8 us of simulated time, more than the 800 ns first planned, because it now holds a 500 ns carrier gap, a 2 ns EN low pulse and an EN rise with no carrier. The power-up bench takes about 1 minute. One pset run at tt takes about 35 s on the schematic core. On the extracted core, with its fingers merged, one pa run takes about 28 s and one burst run 7 to 8.5 minutes. One model bench run takes about 25 s on two threads, most of it the pa testbench, which also gives the gate edges, beside a few seconds for the bias, curves, C-V, network and noise runs.
 
 ## Network limits
 The network testbench's project rows were set from two load sweeps at tt with `scripts/loadpull.py` on the schematic core. Moving Z_net 4.4% from the chart point in the worst direction cost 0.2 dB of drain-plane power, and a point of efficiency took 9%, so Z_net must stay within 4%. Shortening the sweep's series resonator until the drain saw about 215 ohm at 2f0 and 310 ohm at 3f0 cost a point of drain efficiency and raised the drain peak by about 0.5 V, which sets the floors of 220 ohm and 320 ohm. In that fixture the harmonic impedances carried 60 ohm to 100 ohm of resistance, where the real network is almost purely reactive, so those floors are on the safe side. The network's loss at f0 is 0.83 dB at tt (82.6% of the drain-plane power reaches the load), against 84% from the element values alone, because the choke's parallel loss and the resistors across C0 were left out of that sum.
