@@ -14,7 +14,7 @@ The output stage is Sokal's shunt-C, series-tuned Class E. The switch drives the
 
 An ideal Class E drain swings to 3.562 VPA, which is 8.5 V at VPA 2.4 V. The nfet_01v8 is fast but stands only 1.98 V, and the nfet_g5v0d10v5 stands the swing but needs more gate voltage than DVDD to switch well. The switch is therefore a thin nfet_01v8 that switches at DVDD logic levels, under a thick nfet_g5v0d10v5 whose gate (VCAS) is held at 0.96 DVDD. The thick device holds the node between them (MID) below VCAS minus its threshold, about 1 V, and takes the rest of the drain swing. VCAS comes from a res_high_po divider with 22 pF of MIM decoupling. The thick devices pull it down by about 8% while they conduct, so the switch was sized for VCAS at 0.92 DVDD.
 
-The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block, from the model bench runs of `make model-plots` at c9b7144).
+The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block, from the model bench runs of `make model-plots` at 7a06d49).
 
 ### Why it runs above its maximum Class E frequency
 
@@ -134,14 +134,14 @@ The output spectrum at tt holds the second harmonic 57.6 dB and the third 50.1 d
 
 ## Model
 
-The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes the output curves, the C-V curve and the network from simulations of the blocks at the same corner. It runs the pa testbench once, which gives both the transistor figures and the main unit's gate waveform for the edges, and prints the difference in drain efficiency. The specification allows 4 points. The tables below come from the model bench runs of `make model-plots` at c9b7144, with the extracted core.
+The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes the output curves, the C-V curve and the network from simulations of the blocks at the same corner. It runs the pa testbench once, which gives both the transistor figures and the main unit's gate waveform for the edges, and prints the difference in drain efficiency. The specification allows 4 points. The tables below come from the model bench runs of `make model-plots` at 7a06d49, with the extracted core.
 
 | Corner | Model Pout | Transistor Pout | Model drain eff. | Transistor drain eff. | Difference | Switch edges, rise and fall (ps) |
 |---|---|---|---|---|---|---|
-| tt | 11.51 dBm | 11.37 dBm | 69.4% | 68.7% | 0.7 points | 125, 87 |
-| ss_hot | 11.23 dBm | 11.05 dBm | 65.9% | 64.4% | 1.5 points | 146, 110 |
-| ss_cold | 11.49 dBm | 11.27 dBm | 70.1% | 69.2% | 0.9 points | 148, 91 |
-| ff_cold | 11.91 dBm | 11.79 dBm | 72.2% | 72.0% | 0.3 points | 109, 70 |
+| tt | 11.51 dBm | 11.37 dBm | 69.5% | 68.7% | 0.7 points | 126, 88 |
+| ss_hot | 11.22 dBm | 11.05 dBm | 66.0% | 64.4% | 1.5 points | 146, 112 |
+| ss_cold | 11.48 dBm | 11.27 dBm | 70.1% | 69.2% | 0.9 points | 149, 92 |
+| ff_cold | 11.90 dBm | 11.79 dBm | 72.2% | 72.0% | 0.3 points | 110, 70 |
 
 The model runs high everywhere, by 0.1 dB to 0.2 dB and up to 1.5 points. It takes the switch at the bias block's DC VCAS, where the transistors see VCAS dip by about 8% while they conduct, and its switch is quasi-static, so the charge that MID exchanges through the thick device costs it nothing.
 
