@@ -5,15 +5,15 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 
-.PHONY: sim pa burst startup stability powerup pset network model model-plots core mismatch layout layout-plot loadpull datasheet-plots test tools pytest signoff pending clean
+.PHONY: sim pa burst startup stability powerup pset loop flat ramp restart network model model-plots core mismatch layout layout-plot loadpull datasheet-plots loop-plots test tools pytest signoff pending clean
 
 sim: pa
 
-pa burst startup stability powerup pset model: layout
+pa burst startup stability powerup pset flat ramp restart model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# the network alone, no layout needed
-network:
+# the network alone and the loop alone, no layout needed
+network loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # design chart and model-against-transistor figure, from one model run at every corner
@@ -81,6 +81,10 @@ DATASHEET_VPA := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
 	--at vpa=1.8,2.0,2.2,2.4 --at pset0=1 --at pset1=1 -j 2 --out build/datasheet/vpa
 DATASHEET_CODES := signoff sim $(CONFIG) pa --corner tt --at vpa=1.8 --at pset0=0,1 --at pset1=0,1 \
 	-j 2 --out build/datasheet/codes
+DATASHEET_VRAMP := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold --at vpa=1.8 \
+	--at vramp=0,0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.5 --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/vramp
+DATASHEET_REGULATED := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
+	--at vpa=1.8,2.0,2.2,2.4 --at vramp=1.5 --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/regulated
 
 datasheet-plots:
 	@test -s build/layout/louvra_core_pex.spice || { echo "datasheet-plots: no extracted core, run make layout"; exit 1; }
@@ -88,8 +92,28 @@ datasheet-plots:
 	echo '$(DATASHEET_VPA)' >build/datasheet/vpa/command
 	$(DATASHEET_CODES) || [ $$? -eq 1 ]
 	echo '$(DATASHEET_CODES)' >build/datasheet/codes/command
+	$(DATASHEET_VRAMP) || [ $$? -eq 1 ]
+	echo '$(DATASHEET_VRAMP)' >build/datasheet/vramp/command
+	$(DATASHEET_REGULATED) || [ $$? -eq 1 ]
+	echo '$(DATASHEET_REGULATED)' >build/datasheet/regulated/command
 	$(PYTHON) scripts/plot_datasheet.py --vpa-runs build/datasheet/vpa --code-runs build/datasheet/codes \
+		--vramp-runs build/datasheet/vramp --regulated-runs build/datasheet/regulated \
 		--rerun build/datasheet/waveform --doc doc
+
+# power-control plots: the loop's gain, the ramp testbench at tt and the model's burst spectrum
+LOOP_RUN := signoff sim $(CONFIG) loop --corner tt --out build/loop-plots/loop
+RAMP_RUN := signoff sim $(CONFIG) ramp --corner tt --at vpa=2.4 --out build/loop-plots/ramp
+SPECTRUM_MODEL_RUN := signoff sim $(CONFIG) model --corner tt --samples 0 --out build/loop-plots/model
+
+loop-plots: layout
+	$(LOOP_RUN) || [ $$? -eq 1 ]
+	$(RAMP_RUN) || [ $$? -eq 1 ]
+	$(SPECTRUM_MODEL_RUN) || [ $$? -eq 1 ]
+	$(PYTHON) scripts/plot_loop.py build/loop-plots/loop/spec/loop/tt --command '$(LOOP_RUN)' --out doc/loop_gain.png
+	$(PYTHON) scripts/plot_ramp.py build/loop-plots/ramp/spec/ramp/tt_vpa_2.4 --command '$(RAMP_RUN)' \
+		--out doc/ramp_burst.png
+	$(PYTHON) scripts/plot_ramp_spectrum.py --model build/loop-plots/model/spec/model/tt \
+		--loop build/loop-plots/loop/spec/loop/tt/closed_loop.txt --out doc/ramp_spectrum.png
 
 tools:
 	@missing=""; for tool in ngspice magic netgen klayout signoff patch; do \

@@ -6,6 +6,8 @@ Louvra burst: drain stress and supply current through every state change
 
 * host supplies
 VDVDD DVDD_SRC 0 {vdd}
+* VRAMP at DVDD, full power
+VVRAMP VRAMP_SRC 0 {vdd}
 .include bench/supplies.inc
 
 * carrier envelope, edges of 1 ns
@@ -26,7 +28,7 @@ REN ENS EN 200
 VP0 PSET0 0 {vdd}
 VP1 PSET1 0 {vdd}
 
-XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
+XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .control
 tran 10p 1800n 0 5p
@@ -55,9 +57,9 @@ let mids[5] = peak_xub2
 let mids[6] = peak_xub3
 let thin_drain_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + peak_xub0 + peak_xub1 + peak_xub2 + peak_xub3)
 
-* C0 with the whole VPA on one of its three MIMs, the worst split of the DC
-let c0_swing = abs(v(xdut.drain) - v(xdut.xnet.ser) - v(vpa))
-let c0_mim_peak_v = vecmax(v(vpa)) + vecmax(c0_swing)/3
+* C0 with the whole VPD on one of its three MIMs, the worst split of the DC
+let c0_swing = abs(v(xdut.drain) - v(xdut.xnet.ser) - v(vpd))
+let c0_mim_peak_v = vecmax(v(vpd)) + vecmax(c0_swing)/3
 
 * VPA current at the end of the long gap and with EN low
 let ivpa = i(vivpa)

@@ -4,9 +4,12 @@ Louvra steady-state power, efficiency and harmonics
 .param f0=915e6
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 .param pset0=1 pset1=1
+.param vramp={vdd}
 
 * host supplies
 VDVDD DVDD_SRC 0 {vdd}
+* VRAMP, at DVDD for full power
+VVRAMP VRAMP_SRC 0 {vramp}
 .include bench/supplies.inc
 
 * 50 ohm generator and load
@@ -18,7 +21,7 @@ VEN EN 0 {vdd}
 VP0 PSET0 0 {vdd*pset0}
 VP1 PSET1 0 {vdd*pset1}
 
-XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
+XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 * The enable latch is bistable at DC with EN high. EN rises while VCAS is low in use, which
 * sets it, so the operating point starts from the set state.
@@ -26,10 +29,16 @@ XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
 
 .control
 let period = 1/915e6
-let t2 = 120n
+
+* A regulating loop starts from its no-load operating point, so it gets time to settle.
+* At VRAMP 0 it holds VPD near VSS from the start and needs none.
+op
+let regulating = (v(vramp) gt 0.05)*(1.0714*v(vramp) lt v(vpa) - 0.1)
+setplot const
+let t2 = 120n + op1.regulating*480n
 let t1 = t2 - 16*period
 let t0 = t1 - period
-tran 1p 120n $&t0 5p
+tran 1p $&t2 $&t0 5p
 if length(time) < 100
   echo "pa: transient did not complete"
   quit 1
@@ -58,6 +67,9 @@ meas tran drain_max_v max v(xdut.drain) from=$&t1 to=$&t2
 meas tran vcas_hi max v(xdut.vcas) from=$&t1 to=$&t2
 meas tran vcas_lo min v(xdut.vcas) from=$&t1 to=$&t2
 meas tran dvdd_avg avg v(dvdd) from=$&t1 to=$&t2
+meas tran vpd_v avg v(vpd) from=$&t1 to=$&t2
+meas tran vpa_avg avg v(vpa) from=$&t1 to=$&t2
+meas tran vramp_v avg v(vramp) from=$&t1 to=$&t2
 
 let window = t2 - t1
 let a1 = (c1^2 + s1^2)*(2/window)^2
@@ -75,6 +87,9 @@ let h3_dbc = 10*log10(a3/a1)
 let drain_min_v = dmin
 let vcas_ripple_mv = 1000*(vcas_hi - vcas_lo)
 let vcas_low_ratio = vcas_lo/dvdd_avg
+let dropout_mv = 1000*(vpa_avg - vpd_v)
+* VPD against 1.07 VRAMP at the pin, VRAMP floored at 1 mV for the no-ramp case
+let tracking_error_pct = 100*(vpd_v/(1.0714*max(vramp_v, 1m)) - 1)
 
 * rising crossings of the main drive against the generator
 * Both counts run over 14 cycles whose ends lie half a period from the edges being counted,
@@ -104,5 +119,6 @@ let late = delay gt period
 let cycle_slips = edges_drv - edges_rf - late
 
 print edges_rf edges_drv pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v vcas_ripple_mv vcas_low_ratio
+print vpd_v vramp_v dropout_mv tracking_error_pct
 .endc
 .end

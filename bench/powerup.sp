@@ -4,12 +4,14 @@ Louvra power-up with EN tied to DVDD
 .param f0=915e6
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 
-* DVDD ramps in 50 ns after VPA is up, EN tied to it
-VDVDD DVDD_SRC 0 PWL(0 0 10n 0 60n {vdd})
+* VPA is up from the start, DVDD absent until 100 ns, then it ramps in 50 ns with EN tied to it
+VDVDD DVDD_SRC 0 PWL(0 0 100n 0 150n {vdd})
+* VRAMP tied to DVDD, full power
+VVRAMP VRAMP_SRC DVDD_SRC 0
 .include bench/supplies.inc
 
-* no carrier until 400 ns
-VENV ENV 0 PWL(0 0 400n 0 401n 1)
+* no carrier until 490 ns
+VENV ENV 0 PWL(0 0 490n 0 491n 1)
 BRF EMF 0 V = {vin_peak}*v(env)*sin(2*pi*f0*time)
 RRF EMF RFIN 50
 RLOAD RFOUT 0 50
@@ -18,10 +20,10 @@ REN DVDD EN 200
 RP0 DVDD PSET0 200
 RP1 DVDD PSET1 200
 
-XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
+XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .control
-tran 10p 500n 0 5p
+tran 10p 590n 0 5p
 if length(time) < 100
   echo "powerup: transient did not complete"
   quit 1
@@ -45,8 +47,11 @@ let mids[5] = peak_xub2
 let mids[6] = peak_xub3
 let powerup_thin_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + peak_xub0 + peak_xub1 + peak_xub2 + peak_xub3)
 let ivpa = i(vivpa)
-meas tran idle_a avg ivpa from=380n to=400n
+meas tran idle_a avg ivpa from=470n to=490n
 let powerup_idle_vpa_ua = idle_a*1e6
-print powerup_thick_peak_v powerup_thin_peak_v powerup_idle_vpa_ua
+* VPD's distance from VSS, so that a node a few picovolts below it is no negative figure
+let vpd_abs = abs(v(vpd))
+meas tran vpd_absent_peak_v max vpd_abs from=0 to=100n
+print powerup_thick_peak_v powerup_thin_peak_v powerup_idle_vpa_ua vpd_absent_peak_v
 .endc
 .end

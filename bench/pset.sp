@@ -6,6 +6,8 @@ Louvra power code stepped while transmitting
 
 * host supplies
 VDVDD DVDD_SRC 0 {vdd}
+* VRAMP at DVDD, full power
+VVRAMP VRAMP_SRC 0 {vdd}
 .include bench/supplies.inc
 
 * 50 ohm generator and load
@@ -29,7 +31,7 @@ VPSET PSETS 0 PWL(0 {vdd} {t0} {vdd} {t0+100p} 0
 RP0 PSETS PSET0 200
 RP1 PSETS PSET1 200
 
-XDUT RFIN EN PSET0 PSET1 RFOUT DVDD VPA 0 louvra
+XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 * latch set, as in the pa testbench
 .nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0

@@ -11,3 +11,8 @@ LVPA VPA_BUS VPA_DEC 1n
 CVPA VPA_DEC 0 200p
 LVPAP VPA_DEC VPA_PIN 0.3n
 VIVPA VPA_PIN VPA 0
+* VRAMP from the host's DAC, a DVDD-domain source behind 1 kohm
+RVRAMP VRAMP_SRC VRAMP 1k
+* the least VPD decoupling, behind the most lead inductance allowed
+LVPDP VPD VPD_DEC 0.3n
+CVPD VPD_DEC 0 200p

@@ -189,3 +189,53 @@ design notes.
      - M
      - No fault found.
      - burst: 2 ns EN low pulse, EN rise with no carrier; pa: power-code rows
+
+Power-control review
+--------------------
+
+The plan of the supply-tracking power-control loop (louvra_pctl, with the pins VRAMP and VPD)
+was reviewed before design work by a reviewer who had only the specification, the plan, the
+limits, the tool notes and the kit's model cards, and who worked by hand arithmetic. The
+findings keep the plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - 12
+     - With a loop gain of one, VRAMP = DVDD asks for VPD = 1.71 V at the slow corners with VPA
+       at 1.8 V, so the loop regulates instead of saturating. That costs about 0.45 dB and 3.2
+       points on the locked pa rows and puts the loop's stability into every one of them.
+     - S
+     - VPD = 1.07 VRAMP (VPD/3 against VRAMP/2.8), so VRAMP = DVDD saturates the loop at VPA
+       1.8 V at every corner. VPD is then capped at 1.07 DVDD, 2.02 V at ff_cold.
+     - pa: every locked row at VRAMP = DVDD, full_power_dropout
+   * - 13
+     - Three real poles (error amplifier, the gate of a pass device some millimetres wide, VPD
+       with the stage's 165 ohm across 1 nF) cannot give 1 MHz of unity gain with 60 degrees of
+       margin, and with no carrier the pass device's gm falls some 300 times.
+     - S
+     - Miller compensation from VPD splits the gate and VPD poles, and the error amplifier's
+       bias follows the load current with a floor, so the loop also starts from VRAMP 0 at no
+       load.
+     - loop: loop_phase_margin (no carrier, code 00, code 11, 200 pF and 1 nF, VPA 1.9 V and
+       2.4 V), loop_unity_gain; ramp: ramp from VRAMP 0
+   * - 14
+     - A 1.9 Mohm divider carries about 0.3 pF of distributed poly, and its tap into the input
+       pair puts a pole near 1.3 MHz, 37 degrees of lag at crossover.
+     - S
+     - Dividers of 300 kohm or more, each with MIM across both legs in the ratio of its
+       resistors, so that the tap is flat in frequency. VRAMP input current 10 uA or less.
+     - loop: loop_phase_margin; ramp: ramp_settle
+   * - 15
+     - Nothing discharges VPD when EN falls. A burst restarted 50 us later at VRAMP 0 starts
+       with VPD still near 1.56 V, so about 10 dBm comes out as soon as VCAS settles.
+     - S
+     - A thick NMOS pulls VPD to VSS while EN is low or DVDD is absent, and turns on only after
+       the pass device is off.
+     - restart: restart_vpd, restart_output; powerup: powerup_vpd

@@ -1,4 +1,4 @@
-"""Class E model of Louvra: ideal design, load conversion, waveform solver and chart."""
+"""Class E model of Louvra: ideal design, loads, waveform solver, chart, supply and burst spectra."""
 
 import os
 

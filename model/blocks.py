@@ -13,6 +13,7 @@ import numpy as np
 from model import spice
 from model.load import F0
 from model.spice import SimulationError
+from model.supply import SupplyCurve, SupplyError
 from model.switch import DrainCapacitance, GateDrive, OutputCurves
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,6 +24,7 @@ CURVE_GATE_STEPS = 18
 CV_DRAIN = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6, 1.8,
             2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
 EDGE_CYCLES = 8
+LOAD_SWEEP = (0.0, 25e-3, 0.25e-3)
 
 
 @dataclass
@@ -125,11 +127,12 @@ def cv_deck(corner, vcas):
     return deck(corner, "core drain capacitance", "\n".join(lines))
 
 
-def bench_deck(corner, name, before_end=()):
+def bench_deck(corner, name, before_end=(), parameters=None):
     """A project bench deck with its includes resolved as signoff resolves them.
 
     The library cells' own schematics are dropped, because the netlist holds the cells;
-    every other include is read in. Lines in before_end go at the end of the control block.
+    every other include is read in. Lines in before_end go at the end of the control block,
+    and parameters replace the values of the deck's own .param lines.
     """
     text = open(os.path.join(ROOT, "bench", f"{name}.sp")).read()
     title, _, rest = text.partition("\n")
@@ -145,13 +148,54 @@ def bench_deck(corner, name, before_end=()):
         elif line.strip().lower() == ".end":
             continue
         out.append(line)
-    return deck(corner, title.lstrip("* ").strip(), "\n".join(out))
+    body = "\n".join(out)
+    for parameter, value in (parameters or {}).items():
+        body = set_parameter(body, parameter, value, name)
+    return deck(corner, title.lstrip("* ").strip(), body)
 
 
-def pa_deck(corner):
+def set_parameter(text, parameter, value, name="deck"):
+    """The text with one parameter's value replaced in its .param line; an absent one raises."""
+    pattern = re.compile(rf"(?im)^(\s*\.param\b.*?\b{re.escape(parameter)}\s*=\s*)(\{{[^}}]*\}}|\S+)")
+    text, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", text)
+    if count != 1:
+        raise SimulationError(f"{name} has {count} .param lines for {parameter}, where one is needed")
+    return text
+
+
+def pa_deck(corner, parameters=None):
     """The pa testbench, also writing the main unit's gate for the model's edges."""
     gate = corner.gate_nodes("xdut.xcore")[0]
-    return bench_deck(corner, "pa", [f"wrdata gate.txt v({gate}) v(dvdd)"])
+    return bench_deck(corner, "pa", [f"wrdata gate.txt v({gate}) v(dvdd)"], parameters)
+
+
+def pctl_deck(corner, levels):
+    """The power-control cell alone, its VPD loaded by a swept current at each VRAMP level.
+
+    VRAMP comes from a source behind 1 kohm as in the benches, so the pin sees the
+    cell's own input current. The 200 pF on VPD only helps the operating point along.
+    """
+    start, stop, step = LOAD_SWEEP
+    lines = [
+        f"VDVDD DVDD 0 {corner.vdd}",
+        f"VVPA VPA 0 {corner.vpa}",
+        f"VEN EN 0 {corner.vdd}",
+        "VVRAMP VRAMP_SRC 0 0",
+        "RVRAMP VRAMP_SRC VRAMP 1k",
+        "XP VRAMP EN VPD VPA DVDD 0 louvra_pctl",
+        "CVPD VPD 0 200p",
+        "ILOAD VPD 0 0",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, level in enumerate(levels):
+        lines += [f"alter vvramp dc = {level:.6g}",
+                  f"dc iload {start} {stop} {step}",
+                  "let vpa_i = -i(vvpa)",
+                  f"wrdata supply{index}.txt v(vpd) vpa_i v(vramp)",
+                  "destroy all"]
+    lines.append(".endc")
+    return deck(corner, "power control under a swept load", "\n".join(lines))
 
 
 def network_deck(corner):
@@ -231,6 +275,26 @@ def parse_cv(log):
     voltage = np.array([float(v) for v, _ in points])
     capacitance = np.array([float(c) for _, c in points])
     return DrainCapacitance(voltage, capacitance)
+
+
+def parse_supply(folder, levels):
+    """A SupplyCurve for each VRAMP level of pctl_deck, and VRAMP at the pin."""
+    start, stop, step = LOAD_SWEEP
+    points = int(round((stop - start) / step)) + 1
+    curves, pins = {}, {}
+    for index, level in enumerate(levels):
+        path = os.path.join(folder, f"supply{index}.txt")
+        data = read_columns(path, 6)
+        if len(data) != points:
+            raise SimulationError(f"{path} has {len(data)} points, expected {points}")
+        if not np.allclose(data[:, 0], np.linspace(start, stop, points), atol=step / 100):
+            raise SimulationError(f"{path} does not follow the load sweep")
+        try:
+            curves[level] = SupplyCurve(data[:, 0], data[:, 1], data[:, 3])
+        except SupplyError as error:
+            raise SimulationError(f"{path}: {error}") from error
+        pins[level] = float(data[0, 5])
+    return curves, pins
 
 
 def parse_edges(folder):

@@ -107,7 +107,7 @@ def main(argv=None):
     marks = [("design point", (abs(DESIGN_Z1), math.degrees(cmath.phase(DESIGN_Z1))), "r*"),
              ("network as built", (abs(built), math.degrees(cmath.phase(built))), "wo"),
              (f"best efficiency at {args.power_mw:g} mW", best, "m^")]
-    title = (f"Class E model at {parameters['corner']}, VPA {parameters['vdd']} V, "
+    title = (f"Class E model at {parameters['corner']}, VPD {parameters['vdd']:.3f} V, "
              f"Cds {cds * 1e12:.3f} pF; hatched: drain below 0 V; {args.run}")
     plot(magnitudes, phases, chart, marks, title, args.out)
     for name, (magnitude, phase), _ in marks:

@@ -2,15 +2,15 @@
 
 * Inductors are lumped models of Q 20 at 915 MHz. The choke carries the DC current, so its
 * loss is a parallel resistance. Each capacitor is cap_mim_m3_1.
-.subckt louvra_network DRAIN RFOUT VPA VSS
+.subckt louvra_network DRAIN RFOUT VPD VSS
 * choke, 100 nH, parallel loss 20 w L
-LCH VPA DRAIN 100n
-RCH VPA DRAIN 11.5k
+LCH VPD DRAIN 100n
+RCH VPD DRAIN 11.5k
 
 * series tank: C0 gives 1.2 times R of reactance, L0 adds the excess reactance of the chart's load
-* C0 carries VPA and up to 5.2 V of carrier at VPA 2.4 V, more than one MIM's 5 V. Three MIMs
+* C0 carries VPD and up to 5.2 V of carrier at VPD 2.4 V, more than one MIM's 5 V. Three MIMs
 * in series each take a third of the carrier. The two inner plates are tied to the drain by
-* resistors, so the DC sits on XC0C alone and no VPA current flows with EN low.
+* resistors, so the DC sits on XC0C alone and no VPD current flows with EN low.
 XC0A DRAIN TANK1 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 XC0B TANK1 TANK2 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 XC0C TANK2 SER sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0

@@ -35,7 +35,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 CHOKE = "l.xdut.xnet.lch#branch"
 TANK = "l.xdut.xnet.l0#branch"
 CHOKE_LOSS = "rch"
-VECTORS = ("v(xdut.drain)", "v(xdut.drvm)", "v(rfout)", "v(vpa)", CHOKE, TANK)
+VECTORS = ("v(xdut.drain)", "v(xdut.drvm)", "v(rfout)", "v(vpd)", CHOKE, TANK)
 
 SPECTRUM_CYCLES = 16
 SAMPLES_PER_CYCLE = 128
@@ -57,6 +57,7 @@ class Run:
     code: str
     figures: dict
     extracted: bool
+    vramp: float = None
 
 
 # run folders
@@ -108,6 +109,17 @@ def load_corners(config):
     return {corner["name"]: corner.get("process", corner["name"]) for corner in corners}
 
 
+def read_vramp(folder):
+    """VRAMP of a run in volts, or None where the deck leaves it at DVDD (full power)."""
+    deck = Path(folder) / "run.sp"
+    values = []
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", read_text(deck)):
+        values += re.findall(r"(?<![\w{(])vramp\s*=\s*(\S+)", line, re.I)
+    if not values or values[-1].startswith("{"):
+        return None
+    return spice_number(values[-1])
+
+
 def read_conditions(folder, corners):
     """Corner, VPA and power code of one run.
 
@@ -153,7 +165,7 @@ def read_run(folder, corners, names=FIGURES):
         raise PlotError(f"no run folder {folder}")
     corner, vpa, code = read_conditions(folder, corners)
     figures = read_figures(folder / "run.log", names)
-    return Run(folder, corner, vpa, code, figures, core_extracted(folder / "cells.spice"))
+    return Run(folder, corner, vpa, code, figures, core_extracted(folder / "cells.spice"), read_vramp(folder))
 
 
 def read_command(out):
@@ -178,12 +190,23 @@ def read_runs(out, names=FIGURES):
     return [read_run(folder, corners, names) for folder in folders]
 
 
-def pick(runs, corner, vpa, code):
-    """The run at these conditions. Runs that signoff named apart but made alike must agree."""
+def same_vramp(run, vramp):
+    if vramp is None or run.vramp is None:
+        return vramp is run.vramp
+    return math.isclose(run.vramp, vramp, abs_tol=1e-6)
+
+
+def pick(runs, corner, vpa, code, vramp=None):
+    """The run at these conditions. Runs that signoff named apart but made alike must agree.
+
+    vramp None is the deck's own VRAMP at DVDD, full power.
+    """
     found = [run for run in runs
-             if run.corner == corner and math.isclose(run.vpa, vpa, abs_tol=1e-6) and run.code == code]
+             if run.corner == corner and math.isclose(run.vpa, vpa, abs_tol=1e-6) and run.code == code
+             and same_vramp(run, vramp)]
     if not found:
-        raise PlotError(f"no run at {corner}, VPA {vpa:g} V, code {code}")
+        level = "DVDD" if vramp is None else f"{vramp:g} V"
+        raise PlotError(f"no run at {corner}, VPA {vpa:g} V, code {code}, VRAMP {level}")
     for other in found[1:]:
         for name, value in found[0].figures.items():
             if not math.isclose(other.figures.get(name, math.nan), value, rel_tol=1e-6, abs_tol=1e-9):
@@ -299,7 +322,7 @@ def choke_loss_ohm(cells):
 
 def switch_current(wave, loss_ohm):
     """Current from the network into the core's drain, the drain capacitance's share included."""
-    return wave[CHOKE] + (wave["v(vpa)"] - wave["v(xdut.drain)"]) / loss_ohm - wave[TANK]
+    return wave[CHOKE] + (wave["v(vpd)"] - wave["v(xdut.drain)"]) / loss_ohm - wave[TANK]
 
 
 def spectrum(time, volts, cycles=SPECTRUM_CYCLES, per_cycle=SAMPLES_PER_CYCLE, f0=F0):
@@ -421,6 +444,47 @@ def plot_codes(runs, corner, vpa, path, title, note):
     save(figure, path)
 
 
+def plot_vramp(runs, corners, levels, vpa, path, title, note):
+    figure, axes = new_figure(1, 2, 3.6, title, note)
+    power, supply = axes[0]
+    for index, corner in enumerate(corners):
+        chosen = [pick(runs, corner, vpa, "11", level) for level in levels]
+        color = f"C{index}"
+        power.plot(levels, [run.figures["pout_dbm"] for run in chosen], "o-", color=color, ms=3,
+                   label=corner)
+        supply.plot(levels, [run.figures["vpd_v"] for run in chosen], "o-", color=color, ms=3,
+                    label=corner)
+    line = np.linspace(0, max(levels), 50)
+    supply.plot(line, 1.0714 * line, "k:", lw=1, label="1.07 VRAMP")
+    supply.axhline(vpa, color="0.5", lw=0.8, ls="--", label="VPA")
+    power.set_ylabel("output power (dBm)")
+    supply.set_ylabel("VPD (V)")
+    for axis in (power, supply):
+        axis.legend(fontsize=7, loc="lower right")
+        axis.set_xlabel("VRAMP (V)")
+        axis.grid(True, lw=0.4)
+    save(figure, path)
+
+
+def plot_regulated_vpa(full, regulated, corners, supplies, vramp, path, title, note):
+    figure, axes = new_figure(1, 1, 3.4, title, note)
+    axis = axes[0][0]
+    for index, corner in enumerate(corners):
+        color = f"C{index}"
+        axis.plot(supplies, [pick(full, corner, vpa, "11").figures["pout_dbm"] for vpa in supplies],
+                  "s--", color=color, ms=3)
+        axis.plot(supplies, [pick(regulated, corner, vpa, "11", vramp).figures["pout_dbm"] for vpa in supplies],
+                  "o-", color=color, ms=3, label=corner)
+    axis.plot([], [], "k--", label="VRAMP = DVDD")
+    axis.plot([], [], "k-", label=f"VRAMP {vramp:g} V")
+    axis.set_ylabel("output power (dBm)")
+    axis.set_xlabel("VPA (V)")
+    axis.set_xticks(supplies)
+    axis.legend(fontsize=7, loc="upper left", ncol=2)
+    axis.grid(True, lw=0.4)
+    save(figure, path)
+
+
 def summary(run):
     return ", ".join(f"{name} {run.figures[name]:.2f}" for name in FIGURES)
 
@@ -435,6 +499,11 @@ def main(argv=None):
     parser.add_argument("--vpa", default="1.8,2.0,2.2,2.4", help="supplies of the sweep (V)")
     parser.add_argument("--corner", default="tt", help="corner of the codes, waveform and spectrum")
     parser.add_argument("--code-vpa", type=float, default=1.8, help="supply of the codes, waveform and spectrum (V)")
+    parser.add_argument("--vramp-runs", help="--out folder of the VRAMP sweep at code 11")
+    parser.add_argument("--vramp", default="0,0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.5",
+                        help="VRAMP levels of that sweep (V)")
+    parser.add_argument("--regulated-runs", help="--out folder of the VPA sweep at one VRAMP, code 11")
+    parser.add_argument("--regulated-vramp", type=float, default=1.5, help="VRAMP of that sweep (V)")
     args = parser.parse_args(argv)
 
     try:
@@ -448,6 +517,23 @@ def main(argv=None):
         plot_vpa_sweep(sweep, corners, supplies, doc / "pa_vpa_sweep.png",
                        "Output power and efficiency against VPA, code 11",
                        caption(args.vpa_runs, swept, version))
+
+        ramped = []
+        if args.vramp_runs:
+            levels = [float(word) for word in args.vramp.split(",")]
+            transfer = read_runs(args.vramp_runs, FIGURES + ("vpd_v",))
+            ramped = [pick(transfer, corner, args.code_vpa, "11", level) for corner in corners for level in levels]
+            plot_vramp(transfer, corners, levels, args.code_vpa, doc / "pa_vramp.png",
+                       f"Output power and VPD against VRAMP, code 11, VPA {args.code_vpa:g} V",
+                       caption(args.vramp_runs, ramped, version))
+        regulated = []
+        if args.regulated_runs:
+            held = read_runs(args.regulated_runs)
+            regulated = [pick(held, corner, vpa, "11", args.regulated_vramp) for corner in corners for vpa in supplies]
+            plot_regulated_vpa(sweep, held, corners, supplies, args.regulated_vramp, doc / "pa_vpa_regulated.png",
+                               f"Output power against VPA at VRAMP {args.regulated_vramp:g} V and at full power, code 11",
+                               caption(args.regulated_runs, regulated, version)
+                               + "\n" + caption(args.vpa_runs, swept, version, "(VRAMP = DVDD)"))
 
         codes = read_runs(args.code_runs, FIGURES + ("h2_dbc", "h3_dbc"))
         coded = [pick(codes, args.corner, args.code_vpa, code) for code in CODES]
@@ -482,6 +568,8 @@ def main(argv=None):
 
     for one in swept:
         print(f"{one.corner} VPA {one.vpa:g} V: {summary(one)}")
+    for one in ramped + regulated:
+        print(f"{one.corner} VPA {one.vpa:g} V VRAMP {one.vramp:g} V: {summary(one)}")
     for code, one in zip(CODES, coded):
         print(f"{one.corner} code {code}: {summary(one)}")
     print("spectrum: " + ", ".join(f"{n}f0 {level:.1f} dBm" for n, level in enumerate(levels, start=1)))

@@ -94,9 +94,11 @@ PA = {
     "drain_mid": 1.9, "drain_swing": 2.3,
     "vcas_dc": 1.7, "vcas_ripple": 5e-3,
     "drive_delay": 0.0, "drive_gap": 1, "drive_extra": 1,
+    "vpd_dc": 1.745, "vramp_load": 99e3,
 }
 PA_FIGURES = ["pout_dbm", "drain_eff_pct", "total_eff_pct", "supply_mw", "h2_dbc", "h3_dbc", "cycle_slips",
-              "drain_min_v", "drain_max_v", "vcas_ripple_mv", "vcas_low_ratio"]
+              "drain_min_v", "drain_max_v", "vcas_ripple_mv", "vcas_low_ratio", "dropout_mv",
+              "tracking_error_pct"]
 
 # first rising zero crossing of RFIN in the Fourier window, in periods
 FIRST_CYCLE = math.ceil((120e-9 - 16 * PERIOD) / PERIOD)
@@ -134,6 +136,28 @@ def test_pa_supply_and_efficiency(pa_known):
     assert figures["supply_mw"] == pytest.approx(1e3 * supply, rel=1e-3)
     assert figures["drain_eff_pct"] == pytest.approx(100 * pout / pvpa, rel=2e-3)
     assert figures["total_eff_pct"] == pytest.approx(100 * pout / supply, rel=2e-3)
+
+
+def test_pa_dropout_and_tracking(pa_known):
+    # VRAMP at DVDD through the host's 1 kohm into the fake's input resistance
+    vpa_pin = PA["vpa"] - RVPA * PA["vpa_current"]
+    vramp_pin = VDD * PA["vramp_load"] / (PA["vramp_load"] + 1e3)
+    figures = pa_known.figures
+    assert figures["vpd_v"] == pytest.approx(PA["vpd_dc"], abs=1e-6)
+    assert figures["vramp_v"] == pytest.approx(vramp_pin, rel=1e-6)
+    assert figures["dropout_mv"] == pytest.approx(1e3 * (vpa_pin - PA["vpd_dc"]), abs=0.01)
+    expected = 100 * (PA["vpd_dc"] / (1.0714 * vramp_pin) - 1)
+    assert figures["tracking_error_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("vpd", [1.98, 1.89])
+def test_pa_tracking_sign(tmp_path, vpd):
+    # VPD above 1.07 VRAMP reads positive, below it negative
+    run = pa_run(tmp_path, vpd_dc=vpd)
+    vramp_pin = VDD * PA["vramp_load"] / (PA["vramp_load"] + 1e3)
+    error = run.figures["tracking_error_pct"]
+    assert error == pytest.approx(100 * (vpd / (1.0714 * vramp_pin) - 1), abs=1e-4)
+    assert (error > 0) == (vpd > 1.0714 * vramp_pin)
 
 
 def test_pa_drain_and_cascode(pa_known):
@@ -206,7 +230,7 @@ UNITS = ["peak_m0", "peak_a0", "peak_a1", "peak_b0", "peak_b1", "peak_b2", "peak
 LOWER_PEAKS = [1.31, 1.45, 1.12, 1.58, 1.27, 1.40]
 
 BURST = {
-    "vdd": VDD, "vpa": 2.4, "pin_dbm": 0,
+    "vdd": VDD, "vpa": 2.4, "pin_dbm": 0, "vpd_dc": 1.93,
     "idle_start": 4e-6, "idle_end": 6e-6, "off_start": 0.2e-6, "off_end": 0.8e-6,
     "drain_peak": 7.3, "swing_high": 4.5, "swing_low": -6.0,
 }
@@ -236,9 +260,9 @@ def test_burst_thick_peak(burst_largest_first):
 
 
 def test_burst_mim_peak(burst_largest_first):
-    # VPA rings by well under a millivolt after the slow current ramps
+    # the whole DC of the tank is VPD
     swing = max(abs(BURST["swing_high"]), abs(BURST["swing_low"]))
-    expected = BURST["vpa"] + swing / 3
+    expected = BURST["vpd_dc"] + swing / 3
     assert burst_largest_first.figures["c0_mim_peak_v"] == pytest.approx(expected, abs=2e-3)
 
 
@@ -263,7 +287,7 @@ def test_burst_without_unit(tmp_path, unit):
 
 POWERUP = {
     "vdd": VDD, "vpa": 2.4, "pin_dbm": 0,
-    "idle_start": 3e-6, "idle_end": 5e-6, "drain_peak": 8.1,
+    "idle_start": 3e-6, "idle_end": 5e-6, "drain_peak": 8.1, "vpd_peak": 0.037,
 }
 POWERUP_PEAKS = [1.31, 1.45, 1.12, 1.77, 1.58, 1.27, 1.40]
 
@@ -279,6 +303,21 @@ def test_powerup_figures(tmp_path):
     assert figures["powerup_thin_peak_v"] == pytest.approx(max(POWERUP_PEAKS), abs=1e-6)
     expected = 1e6 * (POWERUP["idle_start"] + POWERUP["idle_end"]) / 2
     assert figures["powerup_idle_vpa_ua"] == pytest.approx(expected, rel=1e-4)
+    assert figures["vpd_absent_peak_v"] == pytest.approx(POWERUP["vpd_peak"], abs=1e-4)
+
+
+def test_powerup_vpd_after_dvdd_ignored(tmp_path):
+    # a VPD pulse once DVDD is rising belongs to the burst, not to the absent-DVDD window
+    fake = fake_text("powerup", replace=("PWL(0 0 40n 0 50n {vpd_peak} 60n 0)", "PWL(0 0 40n 0 50n {vpd_peak} 60n 0 120n 0 125n 1.5 130n 0)"))
+    figures = powerup_run(tmp_path, fake).figures
+    assert figures["vpd_absent_peak_v"] == pytest.approx(POWERUP["vpd_peak"], abs=1e-4)
+
+
+def test_powerup_vpd_below_ground(tmp_path):
+    # VPD pulled below VSS counts by its distance from VSS
+    fake = fake_text("powerup", replace=("PWL(0 0 40n 0 50n {vpd_peak} 60n 0)", "PWL(0 0 40n 0 50n {-vpd_peak} 60n 0)"))
+    figures = powerup_run(tmp_path, fake).figures
+    assert figures["vpd_absent_peak_v"] == pytest.approx(POWERUP["vpd_peak"], abs=1e-4)
 
 
 def test_powerup_without_unit(tmp_path):

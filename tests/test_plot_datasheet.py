@@ -24,16 +24,18 @@ CELLS = """* The cells of bench pa
 * louvra_core, extracted by the project
 .subckt louvra_core DRVM DRV0 DRV1 EN VCAS DRAIN DVDD VSS
 .ends louvra_core
-.subckt louvra_network DRAIN RFOUT VPA VSS
-LCH VPA DRAIN 100n
-RCH VPA DRAIN 11.5k
+.subckt louvra_network DRAIN RFOUT VPD VSS
+LCH VPD DRAIN 100n
+RCH VPD DRAIN 11.5k
 .ends louvra_network
 """
 
 
-def deck(corner, vpa, pset0, pset1):
-    return (f"* run at {CORNERS[corner]}, 1.8 V, 27 C\n.param vdd=1.8\n.param pset0=1 pset1=1\n.control\ntran 1p 120n\n.endc\n"
+def deck(corner, vpa, pset0, pset1, vramp=None):
+    text = (f"* run at {CORNERS[corner]}, 1.8 V, 27 C\n.param vdd=1.8\n.param pset0=1 pset1=1\n.param vramp={{vdd}}\n"
+            f".control\ntran 1p 120n\n.endc\n"
             f".param vdd=1.8\n.param vpa={vpa}\n.param pin_dbm=0\n.param pset0={pset0}\n.param pset1={pset1}\n")
+    return text + (f".param vramp={vramp}\n" if vramp is not None else "")
 
 
 def log(pout, drain, total):
@@ -41,10 +43,10 @@ def log(pout, drain, total):
             f"pout_dbm = {pout}\ndrain_eff_pct = {drain}\ntotal_eff_pct = {total}\n")
 
 
-def write_run(out, corner, vpa, pset0, pset1, pout=11.37, drain=68.7, total=58.4):
-    folder = out / "spec" / "pa" / f"{corner}_pset0_{pset0}_pset1_{pset1}_vpa_{vpa}"
+def write_run(out, corner, vpa, pset0, pset1, pout=11.37, drain=68.7, total=58.4, vramp=None):
+    folder = out / "spec" / "pa" / (f"{corner}_pset0_{pset0}_pset1_{pset1}_vpa_{vpa}" + ("" if vramp is None else f"_vramp_{vramp}"))
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck(corner, vpa, pset0, pset1))
+    (folder / "run.sp").write_text(deck(corner, vpa, pset0, pset1, vramp))
     (folder / "run.log").write_text(log(pout, drain, total))
     (folder / "cells.spice").write_text(CELLS)
     return folder
@@ -69,6 +71,26 @@ def test_run_known_answer(codes):
 def test_last_param_wins(tmp_path):
     folder = write_run(tmp_path, "ss_hot", 2.4, 0, 1)
     assert plot_datasheet.read_conditions(folder, CORNERS) == ("ss_hot", 2.4, "10")
+
+
+def test_vramp_full_power_and_levels(tmp_path):
+    full = write_run(tmp_path / "full", "tt", 1.8, 1, 1, pout=11.3)
+    assert plot_datasheet.read_vramp(full) is None
+    low = write_run(tmp_path / "low", "tt", 1.8, 1, 1, pout=4.9, vramp="0.6")
+    high = write_run(tmp_path / "high", "tt", 1.8, 1, 1, pout=10.4, vramp="1.5")
+    assert plot_datasheet.read_vramp(low) == pytest.approx(0.6)
+    runs = [plot_datasheet.read_run(folder, CORNERS) for folder in (high, full, low)]
+    assert plot_datasheet.pick(runs, "tt", 1.8, "11", 0.6).figures["pout_dbm"] == 4.9
+    assert plot_datasheet.pick(runs, "tt", 1.8, "11", 1.5).figures["pout_dbm"] == 10.4
+    assert plot_datasheet.pick(runs, "tt", 1.8, "11").figures["pout_dbm"] == 11.3
+    with pytest.raises(plot_datasheet.PlotError, match="VRAMP 0.8 V"):
+        plot_datasheet.pick(runs, "tt", 1.8, "11", 0.8)
+
+
+def test_vramp_garbled(tmp_path):
+    folder = write_run(tmp_path, "tt", 1.8, 1, 1, vramp="high")
+    with pytest.raises(plot_datasheet.PlotError, match="not a SPICE number"):
+        plot_datasheet.read_vramp(folder)
 
 
 def test_corner_and_process_must_agree(tmp_path):
@@ -165,7 +187,7 @@ def test_spectrum_needs_whole_window():
 
 def test_switch_current_sign():
     wave = {plot_datasheet.CHOKE: np.array([10e-3]), plot_datasheet.TANK: np.array([4e-3]),
-            "v(vpa)": np.array([1.8]), "v(xdut.drain)": np.array([1.8 - 11.5])}
+            "v(vpd)": np.array([1.8]), "v(xdut.drain)": np.array([1.8 - 11.5])}
     assert plot_datasheet.switch_current(wave, 11.5e3)[0] == pytest.approx(7e-3)
 
 
@@ -173,7 +195,7 @@ def test_choke_loss_from_cells(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CELLS)
     assert plot_datasheet.choke_loss_ohm(path) == pytest.approx(11.5e3)
-    path.write_text(CELLS.replace("RCH VPA DRAIN 11.5k\n", ""))
+    path.write_text(CELLS.replace("RCH VPD DRAIN 11.5k\n", ""))
     with pytest.raises(plot_datasheet.PlotError, match="RCH"):
         plot_datasheet.choke_loss_ohm(path)
 

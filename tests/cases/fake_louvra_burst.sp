@@ -1,7 +1,9 @@
 * Ideal stand-in for louvra in bench/burst.sp
 
-.subckt louvra RFIN EN PSET0 PSET1 RFOUT DVDD VPA VSS
+.subckt louvra RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS
 RIN RFIN VSS 50
+RVRAMP VRAMP VSS 700k
+VVPD VPD VSS {vpd_dc}
 ROUT RFOUT VSS 50
 IDVDD DVDD VSS 1m
 
@@ -13,14 +15,14 @@ IVPA VPA VSS PWL(0 10m 600n 10m 650n {idle_start} 1000n {idle_start} 1020n {idle
 * thick drain, a pulse to its peak at 700 ns
 VDRAIN drain VSS PWL(0 {vpa} 690n {vpa} 700n {drain_peak} 710n {vpa} 800n {vpa} 805n -0.4 810n {vpa})
 
-XNET drain VPA VSS fake_network
+XNET drain VPD VSS fake_network
 XCORE VSS fake_core
 .ends
 
-* series node, placed so that drain - ser - VPA is the swing waveform
-.subckt fake_network drain VPA VSS
+* series node, placed so that drain - ser - VPD is the swing waveform
+.subckt fake_network drain VPD VSS
 VSWING swing VSS PWL(0 0 200n 0 210n {swing_high} 220n 0 900n 0 910n {swing_low} 920n 0)
-BSER ser VSS V = v(drain) - v(VPA) - v(swing)
+BSER ser VSS V = v(drain) - v(VPD) - v(swing)
 .ends
 
 * the extracted core is flat, so each unit's thin drain is a net of the core named after it

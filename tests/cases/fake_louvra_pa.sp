@@ -1,7 +1,11 @@
 * Ideal stand-in for louvra in bench/pa.sp
 
-.subckt louvra RFIN EN PSET0 PSET1 RFOUT DVDD VPA VSS
+.subckt louvra RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS
 RIN RFIN VSS 50
+
+* VRAMP input and the regulated supply
+RVRAMP VRAMP VSS {vramp_load}
+VVPD VPD VSS {vpd_dc}
 
 * output, fundamental and two harmonics in series
 VOUT1 RFOUT out2 SIN(0 {out_h1} 915e6 0 0 {out_phase1})

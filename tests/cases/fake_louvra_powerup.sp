@@ -1,12 +1,16 @@
 * Ideal stand-in for louvra in bench/powerup.sp
 
-.subckt louvra RFIN EN PSET0 PSET1 RFOUT DVDD VPA VSS
+.subckt louvra RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS
 RIN RFIN VSS 50
+RVRAMP VRAMP VSS 700k
+
+* VPD, a pulse to its peak while DVDD is absent
+VVPD VPD VSS PWL(0 0 40n 0 50n {vpd_peak} 60n 0)
 ROUT RFOUT VSS 50
 IDVDD DVDD VSS 1m
 
-* VPA current, 3 mA while DVDD ramps, a ramp across the idle window at 380 ns, 10 mA with the carrier
-IVPA VPA VSS PWL(0 3m 100n 3m 150n {idle_start} 380n {idle_start} 400n {idle_end} 420n 10m)
+* VPA current, 3 mA while DVDD ramps, a ramp across the idle window at 470 ns, 10 mA with the carrier
+IVPA VPA VSS PWL(0 3m 190n 3m 240n {idle_start} 470n {idle_start} 490n {idle_end} 510n 10m)
 
 * thick drain, a pulse to its peak at 40 ns
 VDRAIN drain VSS PWL(0 {vpa} 35n {vpa} 40n {drain_peak} 45n {vpa})

@@ -1,8 +1,10 @@
 * Ideal stand-in for louvra in bench/pset.sp
 
-.subckt louvra RFIN EN PSET0 PSET1 RFOUT DVDD VPA VSS
+.subckt louvra RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS
 .param first_step=60n step_gap={10.125/915e6}
 RIN RFIN VSS 50
+RVRAMP VRAMP VSS 700k
+RVPD VPD VSS 1k
 ROUT RFOUT VSS 50
 IDVDD DVDD VSS 1m
 IVPA VPA VSS 10m

@@ -1,19 +1,23 @@
 # Louvra
 
-Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130. It delivers 10 dBm into 50 ohms from a PA supply (VPA) that sags from 2.4 V to 1.8 V, and is meant as a hard macro for a battery-fed sensor chip. The switch is a cascode of an nfet_01v8 under an nfet_g5v0d10v5, tuned above its maximum Class E frequency from the high-frequency design chart. doc/datasheet.md describes the design.
+Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130. It delivers 10 dBm into 50 ohms from a PA supply (VPA) that sags from 2.4 V to 1.8 V, and is meant as a hard macro for a battery-fed sensor chip. The switch is a cascode of an nfet_01v8 under an nfet_g5v0d10v5, tuned above its maximum Class E frequency from the high-frequency design chart. A low-dropout power-control loop feeds the stage from VPA through a regulated supply VPD = 1.07 VRAMP, so the host sets the output power and ramps each burst with the analog pin VRAMP, and the power no longer follows the cell. doc/datasheet.md describes the design.
 
 ```
-             DVDD                                                     VPA
-              |                                                        |
-RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core                 choke
-           |   Rf    |            lanes,        last stage             |
-           +--/\/\/--+            ENI, PSET     + cascode ------------DRAIN--C0--L0--+--Lm-- RFOUT
-                                                switch units                          |        50 ohm
-                                                   |  VCAS, ENI                       Ct
-                                    bias: res_high_po divider, MIM, enable latch      |
-                                                                                      Lt  (2f0 trap)
-                                                                                      |
-                                                                                     VSS
+             DVDD                                     VPA
+              |                                        |
+              |                          VRAMP --[pctl: error amp, gate driver, pass PMOS]
+              |                                        |
+              |                                       VPD (regulated, 1.07 VRAMP)
+              |                                        |
+RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core  choke
+           |   Rf    |            lanes,        last   |
+           +--/\/\/--+            ENI, PSET     stage -DRAIN--C0--L0--+--Lm-- RFOUT
+                                                + cascode             |        50 ohm
+                                                switch units          Ct
+                                                   |  VCAS, ENI       |
+                                    bias: res_high_po divider, MIM,   Lt  (2f0 trap)
+                                          enable latch                |
+                                                                     VSS
 ```
 
 | Cell | File | Function |
@@ -22,8 +26,9 @@ RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core                 choke
 | louvra_predrv | schematic/louvra_predrv.spice | three tapered lanes gated by ENI and PSET |
 | louvra_core | schematic/louvra_core.spice, layout/louvra_core.tcl | last stage and cascode switch, main of 1 unit, slices of 2 and 4, drawn and extracted |
 | louvra_bias | schematic/louvra_bias.spice | VCAS divider at 0.96 DVDD with 22 pF, discharge, enable latch giving ENI |
-| louvra_network | schematic/louvra_network.spice | choke, series tank, L-section with a 2f0 trap, Q-20 inductor models |
-| louvra | schematic/louvra.spice | top level, included by the testbenches |
+| louvra_pctl | schematic/louvra_pctl.spice | power-control loop: res_high_po dividers with MIM, error amplifier, gate driver in the VPA domain, pfet_g5v0d10v5 pass device from VPA to VPD, VPD discharge, EN level shifter |
+| louvra_network | schematic/louvra_network.spice | choke from VPD, series tank, L-section with a 2f0 trap, Q-20 inductor models |
+| louvra | schematic/louvra.spice | top level (RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS), included by the testbenches |
 
 ## Results
 
@@ -35,7 +40,7 @@ At every corner of the specification Louvra delivers 11.05 dBm (ss_hot) or more 
 
 | Target | What it runs |
 |---|---|
-| `make pa`, `burst`, `startup`, `stability`, `powerup`, `pset`, `network`, `model` | one testbench at `CORNER` (tt by default) |
+| `make pa`, `burst`, `startup`, `stability`, `powerup`, `pset`, `flat`, `ramp`, `restart`, `loop`, `network`, `model` | one testbench at `CORNER` (tt by default) |
 | `make core` | the core's own testbench |
 | `make mismatch` | 30 fixed-seed mismatch samples, too long for CI |
 | `make loadpull` | the transistor load sweep for the chart at tt |

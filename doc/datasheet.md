@@ -1,14 +1,14 @@
 # Louvra datasheet
 
-Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130, delivered as a hard macro with its load network. It gives 10 dBm into 50 ohms from a PA supply (VPA) that sags from 2.4 V to 1.8 V over the life of a battery cell, and draws about 23 mW for it at VPA 1.8 V. Four power codes set by two static pins cover 3 dBm to 11.4 dBm, and EN turns every supply current off.
+Louvra is a Class E transmit power amplifier for 915 MHz constant-envelope FSK in SKY130, delivered as a hard macro with its load network. It gives 10 dBm into 50 ohms from a PA supply (VPA) that sags from 2.4 V to 1.8 V over the life of a battery cell, and draws about 23 mW for it at VPA 1.8 V. Four power codes set by two static pins cover 3 dBm to 11.4 dBm, and EN turns every supply current off. A power-control loop feeds the stage from VPA through a regulated supply VPD that follows the analog pin VRAMP, so the host sets the output power and ramps each burst up and down with VRAMP, and the power no longer depends on the cell.
 
-The switch core (the last drive stage and the cascode switch) is drawn and simulated as extracted, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads and junction areas. Every figure below says whether it comes from the model, the schematic or the extracted core.
+The switch core (the last drive stage and the cascode switch) is drawn and simulated as extracted, with capacitance only. The other blocks, the power-control loop among them, are simulated from their schematics with estimated wire loads and junction areas. Every figure below says whether it comes from the model, the schematic or the extracted core.
 
 ## How it works
 
 The carrier enters through a coupling MIM into a self-biased inverter whose res_high_po feedback resistor holds it at its own trip point. A squaring stage trips about 0.2 V above that point, so without a carrier its output rests low and the switch stays open. Two inverters with opposite skews bring the duty cycle back to about 50%. A tapered predriver lane for the main switch unit and one for each power slice gate the squared carrier with the internal enable ENI and the slice's PSET pin. The last inverter of each switch unit sits beside its switch.
 
-The output stage is Sokal's shunt-C, series-tuned Class E. The switch drives the drain from VPA through a 100 nH choke, and a series tank and an L-section match the drain to the 50 ohm load. The shunt capacitance is the switch's own drain capacitance. A series Ct-Lt arm across the L-section is resonant at 2f0 and traps the second harmonic. The design departs from the ideal stage in two ways, both forced by the process.
+The output stage is Sokal's shunt-C, series-tuned Class E. The switch drives the drain from VPD through a 100 nH choke, and a series tank and an L-section match the drain to the 50 ohm load. The shunt capacitance is the switch's own drain capacitance. A series Ct-Lt arm across the L-section is resonant at 2f0 and traps the second harmonic. The design departs from the ideal stage in two ways, both forced by the process.
 
 ### Why the switch is a cascode
 
@@ -32,6 +32,14 @@ The waveforms below show the stage above fmax. When DRVM falls and the switch cl
 
 *Transistors, extracted core, tt, VPA 1.8 V, code 11. Made by `make datasheet-plots`; the caption names the run.*
 
+### Power control
+
+A Class E stage is a resistor to its supply, so its output power goes as the square of the supply. Fed straight from the cell, Louvra gave 13.8 dBm at VPA 2.4 V against 11.4 dBm at 1.8 V (tt), spent that surplus from the battery, and started and stopped every burst with a step of full power. The power-control loop (louvra_pctl) is a low-dropout regulator from VPA to the stage's own supply VPD. The choke's cold end and the VPD decoupling sit on the VPD pin.
+
+The error amplifier runs from DVDD and compares VPD/3 with VRAMP/2.8, so VPD = 1.07 VRAMP while the loop regulates. The gain is a little above one so that VRAMP at DVDD asks for more than VPA can give at 1.8 V at every corner. The loop then saturates, the pass device is fully on, and the stage runs from VPA less the pass device's dropout, as it did without the loop. VPD can never exceed 1.07 DVDD (2.02 V at ff_cold), so a fresh cell no longer raises the drain peaks. Both dividers are built from one 30 kohm res_high_po unit (10 over 5 units for VPD, 9 over 5 for VRAMP), each with MIM across both legs in the inverse ratio, so that the taps stay flat in frequency.
+
+The pass device is a 3.7 mm pfet_g5v0d10v5 at L 0.5 um with its gate (PG) driven from the VPA domain by thick devices. The amplifier has a first stage of fixed gain and a second stage whose tail follows a replica of the pass device with a floor of about 1 nA, so the loop's bandwidth follows the stage's current. A 16 pF Miller capacitor from VPD to PG splits the gate and VPD poles. Two comparators with a dead band of about 20 mV at VPD switch on a sink and a weak pull-up at PG, because PG must move about 0.8 V from VPA before the pass device conducts at all, which the floor current alone would take milliseconds to do. EN is level-shifted into the VPA domain. While EN is low, or DVDD is absent, PG is pulled to VPA and a thick NMOS discharges VPD, and the discharge device takes its gate from PG, so it turns on only once the pass device is off.
+
 ## Pins
 
 | Pin | Kind | Range |
@@ -39,9 +47,11 @@ The waveforms below show the stage above fmax. When DRVM falls and the switch cl
 | RFIN | RF input, AC coupled | 915 MHz from 50 ohm, 0 dBm available |
 | EN | static input, DVDD domain | high transmits, low turns every supply current off |
 | PSET1, PSET0 | static inputs, DVDD domain | power code, see Modes |
+| VRAMP | analog input, DVDD domain | 0 V to DVDD from the host's DAC or a divider of DVDD, VPD = 1.07 VRAMP. It draws 4.5 uA at 1.89 V into a 420 kohm divider (tt) |
 | RFOUT | RF output, DC blocked | 50 ohm load |
 | DVDD | supply | 1.71 V to 1.89 V |
 | VPA | supply | 1.8 V to 2.4 V |
+| VPD | regulated PA supply, output | 0 V to 1.07 DVDD, or VPA less the dropout. The choke's cold end and the VPD decoupling connect here |
 | VSS | ground | |
 
 Temperature is -40 C to 85 C, and there is no trim.
@@ -54,8 +64,9 @@ The macro contains no supply decoupling, so the integrator must place a capacito
 |---|---|---|---|
 | DVDD | at least 100 pF | at most 0.3 nH | 0.5 ohm and 1 nH |
 | VPA | at least 200 pF | at most 0.3 nH | 0.3 ohm and 1 nH |
+| VPD | 200 pF to 1 nF | at most 0.3 nH | none, the pin is an output |
 
-The lead inductance sets the DVDD limit. The last stages draw their current in edges of about 50 ps, and behind 0.3 nH the DVDD pin rings by 164 mV peak to peak at ff_cold and VPA 2.4 V, up to 1.94 V. Behind 0.6 nH the ringing at tt doubles to 199 mV, which at ff_cold would take the thin devices past 1.98 V. The capacitance matters less, as long as the bond wire resonates with it well below the carrier (30 pF behind 1 nH resonates near 915 MHz and more than doubles the ringing). The choke passes little carrier current, so VPA needs only enough capacitance to hold the current steps at the EN edges.
+The lead inductance sets the DVDD limit. The last stages draw their current in edges of about 50 ps, and behind 0.3 nH the DVDD pin rings by 164 mV peak to peak at ff_cold and VPA 2.4 V, up to 1.94 V. Behind 0.6 nH the ringing at tt doubles to 199 mV, which at ff_cold would take the thin devices past 1.98 V. The capacitance matters less, as long as the bond wire resonates with it well below the carrier (30 pF behind 1 nH resonates near 915 MHz and more than doubles the ringing). The choke passes little carrier current, so VPA needs only enough capacitance to hold the current steps at the EN edges. The VPD capacitance is part of the loop, so it must stay within 200 pF and 1 nF, the range over which the loop testbench holds its phase margin.
 
 Output power and both efficiencies follow VPA as below. The supply power at VPA 2.4 V is 37.5 mW at tt.
 
@@ -64,6 +75,43 @@ Output power and both efficiencies follow VPA as below. The supply power at VPA 
 *Transistors, extracted core, code 11, four corners. Made by `make datasheet-plots`; the caption names the run.*
 
 ## Modes
+
+### Output power and bursts
+
+VRAMP sets the output power while the loop regulates, and VRAMP at DVDD gives full power. The power goes roughly as VPD squared, and the plot below gives it at code 11 and VPA 1.8 V at every corner. At VRAMP 1.5 V (VPD 1.61 V) the loop regulates over the whole cell range at every corner, and the output stays within a few hundredths of a dB from VPA 1.8 V to 2.4 V. At full power it follows the cell as before.
+
+![output power and VPD against VRAMP](pa_vramp.png)
+
+*Transistors, extracted core, code 11, VPA 1.8 V, four corners. Made by `make datasheet-plots`; the caption names the run.*
+
+![output power against VPA, regulated and at full power](pa_vpa_regulated.png)
+
+*Transistors, extracted core, code 11, four corners. Made by `make datasheet-plots`; the caption names the run.*
+
+A burst runs as follows, and the host must keep to it:
+1. Raise EN with VRAMP at 0. Only the carrier's feedthrough reaches RFOUT (-20 dBm or less).
+2. Wait for VCAS to settle, about 550 ns (see Enable ramp).
+3. Ramp VRAMP up to the wanted level, in 1 us or more, with any smooth shape. A raised cosine is best for the spectrum.
+4. Send the data, then ramp VRAMP back to 0.
+5. Lower EN. VPD is then discharged within 1 us, so the next burst may start 1 us after EN fell.
+
+EN may also fall with VRAMP still high, as without the loop: the switch is protected as before, and the pass device turns off before the discharge device turns on. The ramp testbench runs this sequence with a 1 us raised cosine to 1.5 V and steps VPA from 2.4 V to 2.2 V in 500 ns during the hold.
+
+![ramped burst at tt](ramp_burst.png)
+
+*Transistors, extracted core, tt, VPA 2.4 V. Made by `make loop-plots`; the caption names the run.*
+
+The loop's gain crosses unity at 1.1 MHz to 2.4 MHz at code 11 and VRAMP 1.5 V, and at a few kilohertz with no carrier. Its phase margin is at least 63 degrees over every case of the loop testbench: no carrier, code 00 and code 11, VPD decoupling of 200 pF and 1 nF, VPA 1.9 V and 2.4 V, and VRAMP 1.5 V and 0.4 V.
+
+![power-control loop gain and closed-loop response](loop_gain.png)
+
+*Transistors, louvra_pctl alone with a resistor for the stage. Made by `make loop-plots`; the caption names the run.*
+
+The model estimates the spectrum of a burst ramped in 10 us against one switched on and off in a step, from its output power against VPD and the loop's closed-loop response. It is an estimate, and it leaves out the FSK modulation, the supply ripple and the stage's AM-PM.
+
+![burst spectrum estimate](ramp_spectrum.png)
+
+*Model, tt, with the loop's response from the loop testbench. Made by `make loop-plots`; the caption names the run.*
 
 ### Power codes
 
@@ -86,7 +134,7 @@ PSET1 and PSET0 may change at any time, also while the PA transmits, and need no
 
 ### Shutdown
 
-EN low turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws well under the 1 uA that the burst testbench holds it to (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open and VPA draws well under 10 uA (see Results).
+EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. EN low also turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws well under the 1 uA that the burst testbench holds it to (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open and VPA draws well under 10 uA (see Results).
 
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up testbench holds both drains within their limits at every corner.
 
@@ -109,7 +157,7 @@ Inductors are lumped models of Q 20 at 915 MHz and capacitors are cap_mim_m3_1. 
 
 | Element | Value | Note |
 |---|---|---|
-| Choke | 100 nH, 11.5 kohm parallel loss | from VPA to the drain |
+| Choke | 100 nH, 11.5 kohm parallel loss | from VPD to the drain |
 | C0 | three 3.23 pF MIMs in series (1.08 pF) | inner plates tied to the drain by 100 kohm |
 | L0 | 42.6 nH, 12.3 ohm | tank Q_L of 1.2 plus the excess reactance |
 | Ct | 1.20 pF | shunt arm, series resonant with Lt at 2f0 |

@@ -177,7 +177,7 @@ The extracted netlist named only the main unit's MID and G, so the burst testben
 With one device a finger, the extracted core held 161 transistors against the schematic's 35, and one burst run at tt took 14.4 minutes, which would have put CI well over half an hour. `make layout` now merges the parallel fingers of each device, summing widths, junction areas and perimeters. A pa run at tt gave 11.370 dBm and 68.75% drain efficiency merged against 11.383 dBm and 68.77% unmerged (H2 -57.50 against -57.44 dBc), and the burst took 7.8 minutes.
 
 ## Mismatch samples beyond CI
-`make mismatch` ran 30 fixed-seed mismatch samples of the burst testbench at tt and VPA 2.4 V, on the extracted core, and of the stability and startup testbenches at ss_cold and ff_cold. Its commands were run by hand with the same arguments, and scripts/mismatch_summary.py printed the table. Every sample held.
+`make mismatch` ran 30 fixed-seed mismatch samples of the burst testbench at tt and VPA 2.4 V, on the extracted core, and of the stability and startup testbenches at ss_cold and ff_cold. Each command of `make mismatch` was run one at a time with the same arguments (the two `signoff sim` runs and then scripts/mismatch_summary.py), and the summary script printed the table. Every sample held.
 
 | Testbench | Corner | Figure | Limit | Worst | Mean | Sigma |
 |---|---|---|---|---|---|---|
@@ -214,3 +214,36 @@ The predriver noise estimate needs the chain at its crossing, but the buffer res
 
 ## Solver run time
 One harmonic-balance solve first took 1.5 s, almost all of it in 128 by 128 linear solves, because the BLAS library started a thread per core beside the running ngspice jobs. The model package sets one BLAS thread, and a solve now takes about 30 ms, so the 441-point chart takes about 10 s.
+
+## Power-control loop: stage loads
+The loop testbench loads VPD with the Class E stage's DC input resistance VPD²/P_DC. We read it from the pa testbench at commit 74b0546, with the stage still fed from VPA (`signoff sim signoff/louvra.toml pa --corner tt,ss_hot,ss_cold,ff_cold --at pset0=0,1 --at pset1=0,1 --samples 0`, VPA 1.8 V and 2.4 V). Code 11 spans 154 ohm (ff_cold, 1.8 V) to 174 ohm (ss_cold, 2.4 V), and code 00 spans 304 ohm (ff_cold, 1.8 V) to 754 ohm (ss_hot, 2.4 V). The testbench uses 150 ohm and 180 ohm for code 11, 300 ohm and 760 ohm for code 00, and the divider alone for no carrier. The stage draws about 11 mA at code 11 and VPA 1.8 V, which sets the pass device.
+
+## Power-control loop: adaptive tail flipped the loop's sign
+The first error amplifier took its tail current from a replica of the pass device and drove the pass gate PG directly. In loaded cases the open-loop DC curve folded, and the DC loop gain had the wrong sign. PG is a high-impedance node, so the local loop from PG through the replica and the tail back to PG had a large gain of its own. The amplifier now has a first stage of fixed gain (about 10, into resistor loads) ahead of the adaptive stage, the adaptive stage has no skew, and the replica branch has a limiter. Raising the adaptive gain further, with a tail of four times the replica or a mirror ratio of 3, brings the sign error back, and that is what caps the unity-gain frequency near 1.1 MHz to 2.4 MHz.
+
+## Power-control loop: a diode load at PG did nothing
+A diode-connected PMOS at PG was meant to set its impedance. In weak inversion its conductance is cancelled by the adaptive path, because both follow the same exponential in PG, so it was removed.
+
+## Power-control loop: replica overstated the no-carrier current
+With no carrier the replica read about 5.5 times its share of the divider current, because it sits at a larger drain voltage than the pass device (DIBL), and the no-carrier bandwidth came out too high for its margin. The replica is now longer (w 3 um, l 0.75 um), and the floor is a string of 16 long devices.
+
+## Power-control loop: the pass gate could not start
+PG must fall about 0.8 V from VPA before the pass device conducts, and at the floor current of about 1 nA that takes milliseconds, so the pass device never turned on during a 1 us ramp. Two comparators on the first stage's outputs, with a dead band of about 20 mV at VPD, switch on a sink and a weak pull-up at PG. A first sink driven straight from the first stage leaked enough at ss_hot that the no-carrier cases stopped regulating, so the sink sits behind a thick cascode and its comparator has the dead band.
+
+## Power-control loop: unity gain spread over the corners
+The unity-gain frequency first varied by 4.3 times over the corners. An NMOS diode in the reference path also set the limiter. The limiter now takes its bias from a separate copy of the reference, which cut the spread to 2.1 times.
+
+## Power-control loop: input pair headroom and offset
+A pfet_01v8 pair (|Vgs| about 1 V) left its tail no headroom with VRAMP at DVDD, so the pair is low-Vt with its body on DVDD. A deliberate 5% skew of the pair, tried to hold VPD a little above VSS at VRAMP 0, gave 10 mV at VPD, which is 2% of tracking at VRAMP 0.4 V, and was removed.
+
+## The model's supply
+The solver now runs on VPD. The model testbench sweeps a DC load current on louvra_pctl alone at the corner, at VRAMP = DVDD, 0.75 V and 1.5 V, and reads VPD and the VPA current against it. The stage's VPD and its DC current depend on each other, so the model solves for the VPD that the stage's own current gives back, with a secant iteration on VPD - VPD_loop(I_dc(VPD)). It converges in three or four harmonic-balance solves, because the pass device's slope (5 ohm or less) is small against the stage's VPD²/P_DC of about 160 ohm. The model's drain efficiency is Pout over VPA times the VPA current read from the sweep, which counts the pass device's loss and the loop's own VPA current as the pa testbench does. At tt the model's VPD was 1.756 V at full power, against 1.754 V in the pa testbench (`signoff sim signoff/louvra.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1`). The burst spectrum passes VRAMP through the loop's measured closed-loop response and the model's output power against VPD. The first plot of it showed the step burst's sinc nulls every 17 kHz, so the density is now averaged over 30 kHz, as an analyser's resolution bandwidth would.
+
+## Power-control testbenches: carrier ripple and short transients
+On the first ramp testbench, the ±4 mV of carrier ripple on VPD read as 0.32% of overshoot and of settling error. scripts/ramp_envelope.py now takes VPD as its mean over each carrier cycle, and the envelope as each cycle's fundamental amplitude. In a scratch deck a `meas avg` over a window past the end of the data returned 0 with no failure message, so every new testbench checks that its transient reached its end time before any measure runs. A transient that stops before its first saved point leaves an empty plot, so the end time is kept in the const plot.
+
+## Power-control testbenches: the VPA step and the settling window
+A 700 ns hold cannot hold both a 500 ns VPA step and a clean settling window after the ramp. The ramp testbench therefore judges settling from 500 ns after the ramp to 650 ns after it, steps VPA from 2.4 V to 2.2 V over the next 500 ns, and starts the fall 50 ns after the step ends, which makes it 3.75 us long instead of about 3.1 us. The held VPD is the mean over the 50 ns before VPA steps.
+
+## Loop testbench passed cases it could not read
+The known-answer tests of the loop testbench (tests/test_loop_measurements.py, an ideal two-pole loop in place of the cell) found that a case whose loop gain could not be computed counted as valid. Each check was written as a failure condition, and ngspice takes an `if` that it cannot evaluate as false, so with an ideal amplifier input that draws no current (the current injection's ratio divides by zero) the deck printed a phase margin of -820 degrees and a unity gain of -1e-6 MHz. The checks are now stated so that they hold, and a case is valid only when all four have held. The same fake now leaves both figures undefined.
