@@ -30,6 +30,20 @@ RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core  choke
 | louvra_network | schematic/louvra_network.spice | choke from VPD, series tank, L-section with a 2f0 trap, Q-20 inductor models |
 | louvra | schematic/louvra.spice | top level (RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS), included by the testbenches |
 
+## Pins
+
+| Pin | Function |
+|---|---|
+| RFIN | 915 MHz carrier from 50 ohm, AC coupled |
+| EN | enable, DVDD domain |
+| PSET1, PSET0 | static power code, DVDD domain |
+| VRAMP | power control, 0 V to DVDD, VPD = 1.07 VRAMP in regulation, DVDD for full power |
+| RFOUT | 50 ohm output |
+| DVDD | 1.71 V to 1.89 V |
+| VPA | cell supply, 1.8 V to 2.4 V |
+| VPD | regulated PA supply, 200 pF to 1 nF to VSS within 0.3 nH |
+| VSS | ground |
+
 ## Results
 
 At every corner of the specification Louvra delivers 11.05 dBm (ss_hot) or more into 50 ohms at VPA 1.8 V with at least 64.4% drain efficiency, and the Class E model agrees with the transistors within 1.5 points of drain efficiency. These figures come from the CI run of commit 3a39db4 on a clean clone, in which `signoff run` ended SIGNOFF PASS on both configurations. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.

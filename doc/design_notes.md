@@ -247,3 +247,23 @@ A 700 ns hold cannot hold both a 500 ns VPA step and a clean settling window aft
 
 ## Loop testbench passed cases it could not read
 The known-answer tests of the loop testbench (tests/test_loop_measurements.py, an ideal two-pole loop in place of the cell) found that a case whose loop gain could not be computed counted as valid. Each check was written as a failure condition, and ngspice takes an `if` that it cannot evaluate as false, so with an ideal amplifier input that draws no current (the current injection's ratio divides by zero) the deck printed a phase margin of -820 degrees and a unity gain of -1e-6 MHz. The checks are now stated so that they hold, and a case is valid only when all four have held. The same fake now leaves both figures undefined.
+
+## The ramp's fall lags VRAMP
+On the ramp testbench the output envelope was still 25% (tt) to 73% of its held value when VRAMP had fallen back to 0, because VPD falls far slower than VRAMP. To fall, VPD needs PG to rise by the pass device's whole turn-on range within the 1 us fall, against the Miller capacitor, and only the adaptive stage's current and a deliberately weak pull-up booster (XNU, w 0.42 um, l 8 um) pull PG up. We tried three stronger pull-up boosters on louvra_pctl alone, with a 150 ohm (code 11) and a 760 ohm (code 00) load and 200 pF, VPA 2.4 V, VRAMP a 1 us raised cosine to 1.5 V, a 1 us hold and a 1 us fall (a scratch deck run as `signoff sim` at the four corners). The table gives VPD when the fall ends, where 0 V is wanted, and the overshoot at the top of the rise.
+
+| XNU | VPD at the end of the fall, 150 ohm (mV) | at 760 ohm (mV) | overshoot, 150 ohm (%) | overshoot, 760 ohm (%) | settling error 500 ns after the rise, 760 ohm (%) |
+|---|---|---|---|---|---|
+| w 0.42 um, l 8 um (the cell) | 31 to 798 | 149 to 1073 | 0.08 to 2.05 | 2.1 to 3.6 | 0.07 to 0.39 |
+| w 0.42 um, l 4 um | 14 to 391 | 91 to 598 | 0.07 to 2.05 | 2.1 to 6.8 | 0.03 to 4.0 |
+| w 0.42 um, l 2 um | 3 to 42 | 71 to 128 | 0.08 to 2.05 | 2.1 to 7.5 | 0.2 to 6.9 |
+| w 1 um, l 1 um | 1 to 19 | 79 to 106 | 0.08 to 8.0 | 2.1 to 11.0 | 0.13 to 7.1 |
+
+The loop testbench's figures did not move with l 2 um (phase margin 63.8 to 77.5 degrees, unity gain 1.13 MHz to 2.40 MHz). A stronger pull-up fixes the fall at code 11, but at code 00 it rings at the top of the rise at ff_cold, where the sink and pull-up boosters take turns across their 20 mV dead band. The cell keeps the weak pull-up for now, and the ramp_fall row stays open. The fix needs a pull-up whose strength follows the error rather than a switched one.
+
+## The loop starts late when EN rises with VRAMP high
+In the first whole-circuit runs with louvra_pctl, the power-up testbench (DVDD ramping with EN and VRAMP tied to it, VPA 2.4 V) showed VPD still near 0 V when the carrier arrived 340 ns after DVDD was up, so the drain never swung (thick drain peak 0.07 V against 7.45 V before the loop). The burst testbench, where EN rises at 20 ns with VRAMP at DVDD, reached only 2.5 V (ss_hot) to 7.1 V (ff_cold) of thick drain peak. A scratch run of louvra_pctl alone with DVDD ramped from 100 ns to 150 ns, 150 ohm and 200 pF on VPD, shows why. The bias reference PF is a PMOS diode fed through 1.66 Mohm, and its gate node carries every mirror's gate, about 3 pF, so PF settles with a time constant of some microseconds. At tt it was still at 1.35 V 350 ns after DVDD was up, against 1.18 V settled, and until then neither the first stage nor the slew booster has current. VPD reached 1.24 V at 1 us and 1.92 V at 2 us at tt, and at ss_cold it had not started at 1 us. Keeping the reference on while EN is low does not help at power-up, where the reference starts with DVDD itself. The fix is a start-up circuit that pulls PF down until the reference carries current, which we have not yet built. The ramp testbench is not affected, because its ramp starts 480 ns after EN, nor are the pa testbench's rows, which start from the operating point.
+
+Because VPD comes up late, the burst and power-up testbenches now stress the drains less than before the loop (the burst's thick drain peak is 5.8 V at tt against 7.5 V), so their stress rows hold with margin that a loop starting at once would not leave. The pset testbench starts from the operating point with VPD regulated at 1.07 DVDD, and its lower peaks (6.05 V at tt against 7.41 V) come from that cap on VPD.
+
+## VPD follows a VPA step
+The ramp testbench steps VPA from 2.4 V to 2.2 V in 500 ns during the hold, and VPD moves 20.1 mV (ff_cold) to 50.6 mV (ss_hot) against the 20 mV allowed. The error is roughly the supply's slope over the loop's bandwidth. Three changes were tried on louvra_pctl alone with the stage's 150 ohm: a capacitor of 4 pF and of 16 pF from VPA to PG changed nothing measurable; a second-stage tail of four times the replica current brought the step to 18 mV at tt and 27 mV at ss_hot, and a mirror ratio of 3 did about the same, but both brought back the sign error of the adaptive tail in loaded cases. The row stays open. A wider loop bandwidth needs the adaptive stage's local loop broken some other way.
