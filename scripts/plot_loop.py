@@ -2,13 +2,14 @@
 """Loop gain and closed-loop response of the power-control loop from one loop testbench run."""
 
 import argparse
-import subprocess
 import sys
 import textwrap
 from pathlib import Path
 
 import matplotlib
 import numpy as np
+
+from plot_datasheet import PlotError, commit  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -17,10 +18,6 @@ WIDTH_IN = 7.2
 HEIGHT_IN = 4.8
 DPI = 96
 CASE = "code 11 at 150 ohm, 200 pF, VPA 2.4 V, VRAMP 1.5 V"
-
-
-class PlotError(Exception):
-    pass
 
 
 def read_table(path, columns):
@@ -72,20 +69,6 @@ def crossing(frequency, magnitude, phase):
     share = np.log(magnitude[i]) / (np.log(magnitude[i]) - np.log(magnitude[i + 1]))
     unity = np.exp(np.log(frequency[i]) + share * (np.log(frequency[i + 1]) - np.log(frequency[i])))
     return unity, 180 + phase[i] + share * (phase[i + 1] - phase[i])
-
-
-def git(*words):
-    try:
-        done = subprocess.run(["git", *words], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise PlotError(f"git {' '.join(words)} failed: {error}")
-    return done.stdout.strip()
-
-
-def commit():
-    # the plots being written are not a change to what made them
-    changed = git("status", "--porcelain", "--", ".", ":!doc/*.png")
-    return git("rev-parse", "--short", "HEAD") + "+changes" * bool(changed)
 
 
 def plot(folder, command, version, path):

@@ -2,7 +2,6 @@
 """VRAMP, VPD and the RFOUT envelope of one ramp testbench run."""
 
 import argparse
-import subprocess
 import sys
 import textwrap
 from pathlib import Path
@@ -11,6 +10,8 @@ import matplotlib
 
 import ramp_envelope
 
+from plot_datasheet import PlotError, commit  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -18,24 +19,6 @@ WIDTH_IN = 7.2
 HEIGHT_IN = 4.8
 DPI = 96
 FIGURES = ("vpd_overshoot_pct", "vpd_settle_pct", "envelope_reversals", "vpd_vpa_step_mv")
-
-
-class PlotError(Exception):
-    pass
-
-
-def git(*words):
-    try:
-        done = subprocess.run(["git", *words], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise PlotError(f"git {' '.join(words)} failed: {error}")
-    return done.stdout.strip()
-
-
-def commit():
-    # the plots being written are not a change to what made them
-    changed = git("status", "--porcelain", "--", ".", ":!doc/*.png")
-    return git("rev-parse", "--short", "HEAD") + "+changes" * bool(changed)
 
 
 def plot(folder, command, version, path):

@@ -46,11 +46,11 @@ RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core  choke
 
 ## Results
 
-At every corner of the specification Louvra delivers 11.05 dBm (ss_hot) or more into 50 ohms at VPA 1.8 V with at least 64.4% drain efficiency, and the Class E model agrees with the transistors within 1.5 points of drain efficiency. These figures come from the CI run of commit 3a39db4 on a clean clone, in which `signoff run` ended SIGNOFF PASS on both configurations. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.
+With VRAMP at DVDD, every locked row of the specification holds at every corner with the power-control loop in place: Louvra delivers 10.81 dBm (ss_hot) or more into 50 ohms at VPA 1.8 V with at least 62.1% drain efficiency counted from VPA, and the Class E model agrees with the transistors within 1.6 points. At VRAMP 1.5 V the output stays within 0.01 dB from VPA 1.8 V to 2.4 V, and VPD tracks 1.07 VRAMP within 1.9%. The loop's phase margin is at least 63.8 degrees over every case of its testbench. Five project rows of the loop are open and listed in signoff/pending: the VPA current in the burst testbench's idle and off windows, VPD's response to a VPA step, the ramp's fall and its overshoot at ss_hot. The loop's bias reference also needs a start-up circuit. These figures come from `signoff run signoff/louvra.toml` at commit 1bad538, which ended SIGNOFF OPEN with exactly those rows open. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.
 
 ## Use
 
-`make layout` draws the switch core with Magic from layout/louvra_core.tcl and extracts it into build/layout, and the simulation targets build it first (`make datasheet-plots` only checks that it is there). `make sim` runs the pa testbench at tt and prints its figures. `make test` runs what CI runs: the pytest tests, the layout, `signoff run` on every configuration in signoff/ and the pending list.
+`make layout` draws the switch core with Magic from layout/louvra_core.tcl and extracts it into build/layout, and the simulation targets build it first (`make datasheet-plots` only checks that it is there). `make sim` runs the pa testbench at tt and prints its figures. `make test` runs what CI runs: the pytest tests, the layout, `signoff run` on every configuration in signoff/ and the pending list. `make loop-plots` runs the loop, ramp and model testbenches at tt and draws the loop gain, the ramped burst and the burst spectrum estimate.
 
 | Target | What it runs |
 |---|---|

@@ -78,15 +78,17 @@ Output power and both efficiencies follow VPA as below. The supply power at VPA 
 
 ### Output power and bursts
 
-VRAMP sets the output power while the loop regulates, and VRAMP at DVDD gives full power. The power goes roughly as VPD squared, and the plot below gives it at code 11 and VPA 1.8 V at every corner. At VRAMP 1.5 V (VPD 1.61 V) the loop regulates over the whole cell range at every corner, and the output stays within a few hundredths of a dB from VPA 1.8 V to 2.4 V. At full power it follows the cell as before.
+VRAMP sets the output power while the loop regulates, and VRAMP at DVDD gives full power. The power goes roughly as VPD squared, and the plot below gives it at code 11 and VPA 1.8 V at every corner. At VRAMP 1.5 V (VPD 1.60 V) the loop regulates over the whole cell range at every corner, and the output moves by less than 0.01 dB from VPA 1.8 V to 2.4 V (10.14 dBm at ss_hot to 10.81 dBm at ff_cold). At full power it follows the cell as before, less the pass device's dropout of 36 mV (ff_cold) to 53 mV (ss_hot) at VPA 1.8 V, which costs about 0.2 dB and 2.3 points of drain efficiency against the stage fed from VPA. VPD tracks 1.07 VRAMP within 1.9% from VRAMP 0.4 V to 1.5 V.
 
-![output power and VPD against VRAMP](pa_vramp.png)
+The table gives output power and VPD at code 11 and VPA 1.8 V from the pa testbench in the CI run of 1bad538 (transistors, extracted core). The datasheet plots of this transfer (`make datasheet-plots`) have not been run yet.
 
-*Transistors, extracted core, code 11, VPA 1.8 V, four corners. Made by `make datasheet-plots`; the caption names the run.*
-
-![output power against VPA, regulated and at full power](pa_vpa_regulated.png)
-
-*Transistors, extracted core, code 11, four corners. Made by `make datasheet-plots`; the caption names the run.*
+| VRAMP | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 V | -25.3 dBm, VPD -0.03 V | -25.6 dBm, -0.02 V | -25.7 dBm, -0.03 V | -25.1 dBm, -0.03 V |
+| 0.4 V | -1.4 dBm, 0.432 V | -1.5 dBm, 0.436 V | -1.4 dBm, 0.424 V | -1.3 dBm, 0.424 V |
+| 0.8 V | 5.0 dBm, 0.856 V | 4.8 dBm, 0.859 V | 5.0 dBm, 0.855 V | 5.3 dBm, 0.852 V |
+| 1.5 V | 10.4 dBm, 1.601 V | 10.1 dBm, 1.603 V | 10.3 dBm, 1.602 V | 10.8 dBm, 1.600 V |
+| DVDD | 11.2 dBm, 1.754 V | 10.8 dBm, 1.744 V | 11.1 dBm, 1.756 V | 11.6 dBm, 1.761 V |
 
 A burst runs as follows, and the host must keep to it:
 1. Raise EN with VRAMP at 0. Only the carrier's feedthrough reaches RFOUT (-20 dBm or less).
@@ -99,19 +101,25 @@ EN may also fall with VRAMP still high, as without the loop: the switch is prote
 
 ![ramped burst at tt](ramp_burst.png)
 
-*Transistors, extracted core, tt, VPA 2.4 V. Made by `make loop-plots`; the caption names the run.*
+*Transistors, extracted core, tt, VPA 2.4 V, from the ramp testbench in the CI run of 1bad538. `make loop-plots` makes it anew; the caption names the run.*
 
 The loop's gain crosses unity at 1.1 MHz to 2.4 MHz at code 11 and VRAMP 1.5 V, and at a few kilohertz with no carrier. Its phase margin is at least 63 degrees over every case of the loop testbench: no carrier, code 00 and code 11, VPD decoupling of 200 pF and 1 nF, VPA 1.9 V and 2.4 V, and VRAMP 1.5 V and 0.4 V.
 
 ![power-control loop gain and closed-loop response](loop_gain.png)
 
-*Transistors, louvra_pctl alone with a resistor for the stage. Made by `make loop-plots`; the caption names the run.*
+*Transistors, louvra_pctl alone with a resistor for the stage, from the loop testbench at tt in the CI run of 1bad538. `make loop-plots` makes it anew; the caption names the run.*
 
-The model estimates the spectrum of a burst ramped in 10 us against one switched on and off in a step, from its output power against VPD and the loop's closed-loop response. It is an estimate, and it leaves out the FSK modulation, the supply ripple and the stage's AM-PM.
+The loop as it stands has four known faults, each an open row or item on the pending list:
+- Its bias reference takes some microseconds to settle after EN or DVDD rises, so with VRAMP already high VPD comes up about 0.6 us late at tt and later at the slow corners. The host must raise EN with VRAMP at 0 and start the ramp no sooner than 500 ns later.
+- On the way down VPD lags VRAMP, and 25% (tt) to 48% (ss_hot) of the held envelope is left when a 1 us fall ends, so the fall should take several microseconds.
+- A VPA step of 0.2 V in 500 ns moves VPD by 20 mV to 51 mV, about 0.1 dB to 0.3 dB of output power.
+- The top of a 1 us ramp overshoots by 2.6% at ss_hot.
+
+The model estimates the spectrum of a burst ramped in 10 us against one switched on and off in a step, from its output power against VPD and the loop's closed-loop response. It is an estimate, and it leaves out the FSK modulation, the supply ripple and the stage's AM-PM. It also takes the loop as linear, which the transistors are not on the way down (see the faults above), so the ramped burst's skirt is the loop's best case.
 
 ![burst spectrum estimate](ramp_spectrum.png)
 
-*Model, tt, with the loop's response from the loop testbench. Made by `make loop-plots`; the caption names the run.*
+*Model, tt, with the loop's response from the loop testbench, both from the CI run of 1bad538. `make loop-plots` makes it anew; the caption names the run.*
 
 ### Power codes
 
@@ -197,6 +205,10 @@ The model runs high everywhere, by 0.1 dB to 0.2 dB and up to 1.5 points. It tak
 
 *Model and transistors (extracted core) at each corner. Made by `make model-plots`; the title names the run.*
 
+### Supply and power control in the model
+
+The model takes its supply from a DC run of louvra_pctl alone at the same corner, with the stage's DC current as the load. At full power the loop is saturated, and the model runs at VPA less the pass device's dropout at the stage's own current, which it finds by iterating, because the stage's current depends on VPD in turn. In regulation it runs at the VPD that the loop gives at that current. Drain efficiency is counted from VPA, as in the pa testbench, so the pass device's loss and the loop's own VPA current are included. The tables above predate the loop. In the signoff run of the design with the loop (commit 1bad538), the model agrees with the transistors within 0.65, 1.58, 0.85 and 0.23 points of drain efficiency at tt, ss_hot, ss_cold and ff_cold, and within 0.10, 0.10, 0.15 and 0.08 dB of output power at VRAMP 0.75 V and 1.5 V, where the project allows 0.5 dB.
+
 ### Noise floor estimate
 
 The model bench also estimates the phase-noise floor that the input buffer and predriver add to the carrier. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from a .noise run at one DC point, where every stage of the buffer and the main lane is held at its crossing by DC holds in the testbench, with DVDD ideal. The input-referred noise density S_in at f0 gives the floor L = S_in / A², with A the generator's amplitude. It leaves out the noise that changes over the cycle, noise folded in from DC and the harmonics (so flicker noise and the close-in skirt), supply noise, and the switch and network. It is a floor far from the carrier and not a phase-noise specification.
@@ -220,52 +232,70 @@ The seven units stand side by side in one row, each a column with the last stage
 
 ## Results
 
-Rows are at VPA 1.8 V, 0 dBm in and code 11 unless the row says otherwise. The switch core is the drawn core, extracted with capacitance only, and the other blocks are schematics with estimated wire loads. The table comes from the CI run of commit 3a39db4 on a clean clone (`.ci/run`, 9 min 50 s on 8 cores), in which both configurations ended SIGNOFF PASS with nothing on the pending list.
+Rows are at VPA 1.8 V, 0 dBm in, code 11 and VRAMP at DVDD unless the row says otherwise. The switch core is the drawn core, extracted with capacitance only, and the other blocks, the power-control loop among them, are schematics with estimated wire loads. The table comes from the CI run of commit 1bad538 on a clean clone (`.ci/run`, 59 min on 8 cores), in which signoff/louvra.toml ended SIGNOFF OPEN with the five rows of signoff/pending open and signoff/louvra_core.toml ended SIGNOFF PASS.
 
 <!-- results table: begin -->
 
-Generated by scripts/results_table.py from `signoff run signoff/louvra.toml` at commit 3a39db4.
+Generated by scripts/results_table.py from `signoff run signoff/louvra.toml` at commit 1bad538.
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| Output power into 50 ohms | at least 9 | 11.05 | dBm | ss_hot | extracted core |
-| Rated output power | at least 10 | 11.37 | dBm | tt | extracted core |
+| Output power into 50 ohms | at least 9 | 10.81 | dBm | ss_hot | extracted core |
+| Rated output power | at least 10 | 11.17 | dBm | tt | extracted core |
 | Output cycles missing or extra against the input | at least 0, at most 0 | 0 | cycles | tt | extracted core |
-| Drain efficiency, Pout over PA supply power | at least 40 | 64.44 | % | ss_hot | extracted core |
-| Total efficiency, Pout over all supply power | at least 30 | 55.54 | % | ss_hot | extracted core |
-| Total supply power | at most 50 | 37.55 | mW | tt vpa=2.4 | extracted core |
-| Second harmonic at the 50 ohm output | at most -25 | -41.8 | dBc | ff_cold | extracted core |
-| Third harmonic at the 50 ohm output | at most -25 | -45.98 | dBc | ss_cold | extracted core |
-| Peak drain voltage of the g5v0d10v5 devices over a whole burst, PA VDD 2.4 V | at most 9.5 | 8.278 | V | ff_cold vpa=2.4 | extracted core |
-| Peak drain voltage of the nfet_01v8 devices over a whole burst, PA VDD 2.4 V | at most 1.98 | 1.692 | V | ff_cold vpa=2.4 | extracted core |
+| Drain efficiency, Pout over PA supply power | at least 40 | 62.14 | % | ss_hot | extracted core |
+| Total efficiency, Pout over all supply power | at least 30 | 53.28 | % | ss_hot | extracted core |
+| Total supply power | at most 50 | 31.84 | mW | tt vpa=2.4 | extracted core |
+| Second harmonic at the 50 ohm output | at most -25 | -41.82 | dBc | ff_cold | extracted core |
+| Third harmonic at the 50 ohm output | at most -25 | -46.11 | dBc | ss_cold | extracted core |
+| Peak drain voltage of the g5v0d10v5 devices over a whole burst, PA VDD 2.4 V | at most 9.5 | 7.082 | V | ff_cold vpa=2.4 | extracted core |
+| Peak drain voltage of the nfet_01v8 devices over a whole burst, PA VDD 2.4 V | at most 1.98 | 1.49 | V | ff_cold vpa=2.4 | extracted core |
 | Phase margin of the self-biased buffer's feedback loop | at least 60 | 89.71 | deg | ss_hot | schematic |
 | Buffer bias settled within 10 mV after DVDD reaches 90% | at most 1000 | 14.31 | ns | ss_cold | schematic |
-| Model against transistors, drain efficiency | at most 4 | 1.509 | points | ss_hot | model bench, extracted core |
-| Peak g5v0d10v5 drain voltage over a burst, mismatch samples | at most 9.5 | 7.583 | V | tt vpa=2.4 sample 4 | extracted core |
-| Peak nfet_01v8 drain voltage over a burst, mismatch samples | at most 1.98 | 1.452 | V | tt vpa=2.4 sample 2 | extracted core |
-| Stretch: drain efficiency at typical, extracted core | at least 55 | 68.75 | % | tt | extracted core |
-| Stretch: second harmonic at typical | at most -30 | -57.5 | dBc | tt | extracted core |
-| Stretch: third harmonic at typical | at most -30 | -50.16 | dBc | tt | extracted core |
-| Peak voltage on one C0 MIM over a burst, with the whole DC on that MIM | at most 5 | 4.218 | V | ff_cold vpa=2.4 | extracted core |
-| VPA current with EN high after a long carrier gap | at most 10 | 0.1061 | uA | ss_hot vpa=2.4 | extracted core |
-| VPA current with EN low and the carrier present | at most 1 | 0.02346 | uA | ss_hot vpa=2.4 | extracted core |
-| Peak g5v0d10v5 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 9.5 | 7.879 | V | ff_cold vpa=2.4 | extracted core |
-| Peak nfet_01v8 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 1.98 | 1.605 | V | ff_cold vpa=2.4 | extracted core |
-| Output power with the main unit alone | at least 1, at most 4.5 | 3.21 | dBm | tt pset0=0 pset1=0 | extracted core |
-| Output power with the main unit and slice 0 | at least 8.5, at most 10.3 | 9.762 | dBm | tt pset0=1 pset1=0 | extracted core |
-| Output power with the main unit and slice 1 | at least 10.3, at most 11.3 | 10.91 | dBm | tt pset0=0 pset1=1 | extracted core |
-| Steady-state thick drain peak at each power code, PA VDD 2.4 V | at most 9.5 | 6.973 | V | tt pset0=1 pset1=1 vpa=2.4 | extracted core |
-| Peak g5v0d10v5 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 9.5 | 7.585 | V | ff_cold vpa=2.4 | extracted core |
-| Peak nfet_01v8 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 1.98 | 1.576 | V | ff_cold vpa=2.4 | extracted core |
+| Model against transistors, drain efficiency | at most 4 | 1.58 | points | ss_hot | model bench, extracted core |
+| Peak g5v0d10v5 drain voltage over a burst, mismatch samples | at most 9.5 | 5.875 | V | tt vpa=2.4 sample 8 | extracted core |
+| Peak nfet_01v8 drain voltage over a burst, mismatch samples | at most 1.98 | 1.244 | V | tt vpa=2.4 sample 8 | extracted core |
+| Stretch: drain efficiency at typical, extracted core | at least 55 | 66.74 | % | tt | extracted core |
+| Stretch: second harmonic at typical | at most -30 | -57.49 | dBc | tt | extracted core |
+| Stretch: third harmonic at typical | at most -30 | -50.43 | dBc | tt | extracted core |
+| Peak voltage on one C0 MIM over a burst, with the whole DC on that MIM | at most 5 | 3.907 | V | ff_cold vpa=2.4 | extracted core |
+| VPA current with EN high after a long carrier gap | at most 10 | 1290 | uA | tt vpa=2.4 | extracted core |
+| VPA current with EN low and the carrier present | at most 1 | 361.5 | uA | ss_cold vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 9.5 | 0.08396 | V | ff_cold vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 1.98 | 0.1091 | V | ff_cold vpa=2.4 | extracted core |
+| Output power with the main unit alone | at least 1, at most 4.5 | 3.193 | dBm | tt pset0=0 pset1=0 | extracted core |
+| Output power with the main unit and slice 0 | at least 8.5, at most 10.3 | 9.622 | dBm | tt pset0=1 pset1=0 | extracted core |
+| Output power with the main unit and slice 1 | at least 10.3, at most 11.3 | 10.72 | dBm | tt pset0=0 pset1=1 | extracted core |
+| Steady-state thick drain peak at each power code, PA VDD 2.4 V | at most 9.5 | 5.579 | V | tt pset0=1 pset1=1 vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 9.5 | 6.784 | V | ff_cold vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 1.98 | 1.461 | V | ff_cold vpa=2.4 | extracted core |
 | Drain impedance of the network at f0 against Z_net = 97.8 + j93.0 ohm, in percent of \|Z_net\| | at most 4 | 3.373 | % | ss_hot | schematic |
 | Impedance magnitude of the network at the drain at 2f0, RFOUT at 50 ohm | at least 220 | 296.6 | ohm | ff_cold | schematic |
 | Impedance magnitude of the network at the drain at 3f0, RFOUT at 50 ohm | at least 320 | 532.4 | ohm | ff_cold | schematic |
 | Dissipative loss of the network at f0 from the drain to a 50 ohm load | at most 0.95 | 0.8723 | dB | ss_cold | schematic |
 | Reflection looking into RFOUT at f0 with the drain at the conjugate of Z_net | at most -15 | -18.8 | dB | ff_cold | schematic |
 | On-resistance of the switch at 10 mA with VCAS from the bias block, as the model takes it | at most 10 | 9.322 | ohm | ss_hot | model bench, extracted core |
+| Phase margin of the power-control loop, worst over load, VPD decoupling and VPA | at least 60 | 63.78 | deg | ff_cold | schematic |
+| Unity-gain frequency of the power-control loop at code 11, lowest case | at least 1 | 1.127 | MHz | ss_hot | schematic |
+| VPD against 1.07 VRAMP in regulation, VPA 1.8 V | at least -2, at most 2 | 1.873 | % | ss_hot vramp=0.4 | extracted core |
+| Output power with EN high and VRAMP at 0 | at most -20 | -25.14 | dBm | ff_cold vramp=0 | extracted core |
+| VPA - VPD with VRAMP at DVDD, the loop saturated, VPA 1.8 V | at most 60 | 52.51 | mV | ss_hot | extracted core |
+| Output power spread at VRAMP 1.5 V over VPA 1.8 V, 2.1 V and 2.4 V | at most 0.3 | 0.007661 | dB | ff_cold | extracted core |
+| Lowest output power at VRAMP 1.5 V over VPA 1.8 V, 2.1 V and 2.4 V | at least 9.5 | 10.14 | dBm | ss_hot | extracted core |
+| VPD overshoot over its held value after a 1 us raised-cosine ramp to VRAMP 1.5 V | at most 2 | 2.597 | % | ss_hot vpa=2.4 | extracted core |
+| VPD error against its held value from 500 ns after the ramp to the end of the hold | at most 1 | 0.05303 | % | ss_hot vpa=2.4 | extracted core |
+| Reversals of the RFOUT envelope during the rising and falling ramps | at most 0 | 0 | reversals | tt vpa=2.4 | extracted core |
+| VPD movement while VPA steps from 2.4 V to 2.2 V in 500 ns during the hold | at most 20 | 50.58 | mV | ss_hot vpa=2.4 | extracted core |
+| RFOUT envelope left once VRAMP has fallen back to 0, in percent of the held envelope | at most 10 | 48.33 | % | ss_hot vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage over the whole ramped burst | at most 9.5 | 4.806 | V | ff_cold vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage over the whole ramped burst | at most 1.98 | 1.207 | V | ff_cold vpa=2.4 | extracted core |
+| VPD when EN rises 1 us after it fell with VRAMP high | at most 0.05 | 0.0001952 | V | ss_hot vpa=2.4 | extracted core |
+| Output power after the restart, VCAS settled, VRAMP still at 0 | at most -20 | -24.45 | dBm | ff_cold vpa=2.4 | extracted core |
+| Peak VPD while DVDD is absent, PA VDD 2.4 V | at most 0.05 | 1.974e-08 | V | ss_hot vpa=2.4 | extracted core |
+| Largest output power difference between the model and the pa testbench at VRAMP 0.75 V and 1.5 V | at most 0.5 | 0.1494 | dB | ss_cold | model bench, extracted core |
 
 <!-- results table: end -->
 
-signoff/louvra_core.toml holds the drawn core alone: DRC in Magic and KLayout, LVS in netgen, and the core's on-resistance (at most 10 ohm, worst 9.28 ohm at ss_hot) and drain capacitance at 1.8 V (at most 0.7 pF, worst 0.615 pF at ss_hot) at every corner, with VCAS from an ideal source. Both faults planted in signoff/louvra.toml (the buffer's feedback node and the bias divider's tap) and the layout fault of signoff/louvra_core.toml were caught in the same run.
+signoff/louvra_core.toml holds the drawn core alone: DRC in Magic and KLayout, LVS in netgen, and the core's on-resistance (at most 10 ohm, worst 9.28 ohm at ss_hot) and drain capacitance at 1.8 V (at most 0.7 pF, worst 0.615 pF at ss_hot) at every corner, with VCAS from an ideal source. The three faults planted in signoff/louvra.toml (the buffer's feedback node, the bias divider's tap and the loop's Miller capacitor returned to VSS) and the layout fault of signoff/louvra_core.toml were caught in the same run.
 
 The design notes hold the chart sweep, the crossing-corner runs on the schematic and on the extracted core, the mismatch samples beyond CI and each failure met on the way.

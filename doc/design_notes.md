@@ -267,3 +267,18 @@ Because VPD comes up late, the burst and power-up testbenches now stress the dra
 
 ## VPD follows a VPA step
 The ramp testbench steps VPA from 2.4 V to 2.2 V in 500 ns during the hold, and VPD moves 20.1 mV (ff_cold) to 50.6 mV (ss_hot) against the 20 mV allowed. The error is roughly the supply's slope over the loop's bandwidth. Three changes were tried on louvra_pctl alone with the stage's 150 ohm: a capacitor of 4 pF and of 16 pF from VPA to PG changed nothing measurable; a second-stage tail of four times the replica current brought the step to 18 mV at tt and 27 mV at ss_hot, and a mirror ratio of 3 did about the same, but both brought back the sign error of the adaptive tail in loaded cases. The row stays open. A wider loop bandwidth needs the adaptive stage's local loop broken some other way.
+
+## Power-control loop at the crossing corners
+The loop testbench ran once at the four crossings of the specification's ranges, from a scratch configuration with louvra_pctl alone whose corners were only the crossings (`signoff sim CONFIG loop --samples 0 -j 1`). It is not part of CI.
+
+| Crossing | phase margin (deg) | unity gain, code 11 (MHz) | worst case |
+|---|---|---|---|
+| ff, 85 C, 1.71 V, res and cap low | 47.7 | 1.48 | VRAMP 0.4 V, no carrier, 1 nF, VPA 2.4 V |
+| ss, -40 C, 1.71 V, res and cap low | no figure | no figure | code 00 (760 ohm) at VRAMP 1.5 V and VPA 2.4 V, both decouplings: the loop gain is positive at low frequency |
+| ff, -40 C, 1.89 V, res and cap high | 66.8 | 1.93 | VRAMP 0.4 V, no carrier, 1 nF, VPA 2.4 V |
+| ss, 85 C, 1.71 V, res and cap low | 68.3 | 1.38 | VRAMP 0.4 V, no carrier, 1 nF, VPA 2.4 V |
+
+Two crossings miss. At ff and 85 C the no-carrier margin falls to 47.7 degrees, and at ss and -40 C with low resistors the adaptive tail's local loop turns the loop's sign at code 00, the failure met while designing the cell. Both cross the resistor corner against the transistors, which moves the first stage's resistor loads and the reference current against the devices' own currents. The cell is not mended yet, and the case stays on the pending list.
+
+## Supply power, drain peaks and CI time with VPD capped
+In the CI run of commit 1bad538 (`.ci/run` on a clean clone, 8 cores) the supply power at tt and VPA 2.4 V is 31.8 mW, against 37.5 mW with the stage fed from VPA, because VPD is held at 1.07 DVDD (1.93 V at tt). The steady drain peak at VPA 2.4 V is 5.58 V at tt (pa, code 11), and the PSET steps reach 6.05 V (tt) to 6.78 V (ff_cold). The burst's thick drain peaks are 5.81 V at tt and 7.08 V at ff_cold, lower mostly because the loop starts late (see the entry on the start-up). The ramp testbench's peaks are 4.55 V to 4.80 V at VRAMP 1.5 V. The whole `.ci/run` took 59 min 10 s: 2 min of pytest, 49 min of the models configuration's rows and 8 min of its planted faults. That is twice the 30 minutes aimed at. The ramp testbench alone takes about 20 minutes of one thread a corner, and the regulated pa runs, which run 600 ns so that VPD settles, take about 2.7 minutes each.
