@@ -11,6 +11,9 @@ import numpy as np
 
 from plot_datasheet import PlotError, commit  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import ramp  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -20,44 +23,19 @@ DPI = 96
 CASE = "code 11 at 150 ohm, 200 pF, VPA 2.4 V, VRAMP 1.5 V"
 
 
-def read_table(path, columns):
-    """Whitespace columns of numbers, as ngspice's wrdata writes them."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise PlotError(f"{path}: unreadable line {line.strip()!r}")
-        if len(values) != columns:
-            raise PlotError(f"{path}: {len(values)} columns where {columns} were expected")
-        rows.append(values)
-    if len(rows) < 10:
-        raise PlotError(f"{path} holds {len(rows)} rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise PlotError(f"{path}: frequency does not rise")
-    return table
-
-
 def loop_gain(path):
     """Frequency, magnitude and phase in degrees; wrdata repeats the scale before each vector."""
-    table = read_table(path, 4)
+    table = ramp.read_table(path, 4, "loop gain")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise PlotError(f"{path}: frequency does not rise")
     if not np.allclose(table[:, 0], table[:, 2]):
         raise PlotError(f"{path}: the two vectors have different frequencies")
     return table[:, 0], table[:, 1], table[:, 3]
 
 
 def closed_loop(path):
-    table = read_table(path, 3)
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+    response = ramp.ClosedLoop.read(path)
+    return response.frequency, response.response
 
 
 def crossing(frequency, magnitude, phase):
@@ -112,7 +90,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         unity, margin = plot(Path(args.folder), args.command, commit(), args.out)
-    except PlotError as error:
+    except (PlotError, ramp.RampError) as error:
         print(f"plot_loop: {error}", file=sys.stderr)
         return 2
     print(f"unity gain {unity / 1e6:.3f} MHz, phase margin {margin:.2f} deg")

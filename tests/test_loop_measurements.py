@@ -8,16 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import test_bench_measurements
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FAKE = CASES / "fake_pctl_loop.spice"
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{ROOT}' )
-"""
+SPICEINIT = test_bench_measurements.SPICEINIT
 SIGNOFF_PARAMS = ".param vdd=1.8 vpa=1.8 pin_dbm=0"
 
 # testbench values

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import plot_loop  # noqa: E402
+from model.ramp import RampError  # noqa: E402
 
 
 def two_pole(frequency, gain=1000.0, first=1e3, second=3e6):
@@ -62,15 +63,15 @@ def test_garbled_files_fail(tmp_path):
     write_gain(path, frequency, magnitude, phase)
     text = path.read_text().split("\n")
     path.write_text("\n".join(text[:50] + ["1e5 nan 1e5 -90"] + text[51:]))
-    with pytest.raises(plot_loop.PlotError, match="not finite"):
+    with pytest.raises(RampError, match="not finite"):
         plot_loop.loop_gain(path)
     path.write_text("\n".join(text[:50] + ["1e5 0.5 -90"] + text[51:]))
-    with pytest.raises(plot_loop.PlotError, match="columns"):
+    with pytest.raises(RampError, match="columns"):
         plot_loop.loop_gain(path)
     path.write_text("\n".join(text[:50] + ["1e5 0.5 2e5 -90"] + text[51:]))
     with pytest.raises(plot_loop.PlotError):
         plot_loop.loop_gain(path)
-    with pytest.raises(plot_loop.PlotError, match="cannot read"):
+    with pytest.raises(RampError, match="no such"):
         plot_loop.closed_loop(tmp_path / "closed_loop.txt")
 
 

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import test_bench_measurements
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -318,13 +320,7 @@ def test_no_folder():
 
 INCLUDE = ".include schematic/louvra.spice"
 # The decks include bench/supplies.inc by a path from the project's root, as under signoff.
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{ROOT}' )
-"""
+SPICEINIT = test_bench_measurements.SPICEINIT
 VDD = 1.8
 RVPA = 0.3
 RLOAD = 50.0
