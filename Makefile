@@ -5,15 +5,22 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 
-.PHONY: sim pa burst startup stability powerup pset loop flat ramp restart network model model-plots core mismatch layout layout-plot loadpull datasheet-plots loop-plots test tools pytest signoff pending clean
+.PHONY: sim pa pa-rows burst startup stability powerup pset loop line track drive flat ramp_rise ramp_fall restart network model model-plots core mismatch layout layout-plot loadpull datasheet-plots loop-plots test tools pytest signoff pending clean
 
-sim: pa
+# one pa run at full power (VRAMP at the corner's DVDD) and the cell's lowest VPA, code 11
+sim: layout
+	signoff sim $(CONFIG) pa --corner $(CORNER) --at vpa=1.8 --at vramp={vdd} --at pset0=1 --at pset1=1 \
+		--samples 0
 
-pa burst startup stability powerup pset flat ramp restart model: layout
+# every point of the pa rows
+pa-rows: layout
+	signoff sim $(CONFIG) pa --corner $(CORNER) --samples 0
+
+burst startup stability powerup pset flat ramp_rise ramp_fall restart model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the network alone and the loop alone, no layout needed
-network loop:
+network loop line track drive:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # design chart and model-against-transistor figure, from one model run at every corner
@@ -78,9 +85,9 @@ loadpull:
 # signoff sim exits 1 when a row is unmet, and the supply and code sweeps take some rows out of
 # their range on purpose, so only a higher status stops here. plot_datasheet.py checks every figure.
 DATASHEET_VPA := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
-	--at vpa=1.8,2.0,2.2,2.4 --at pset0=1 --at pset1=1 -j 2 --out build/datasheet/vpa
-DATASHEET_CODES := signoff sim $(CONFIG) pa --corner tt --at vpa=1.8 --at pset0=0,1 --at pset1=0,1 \
-	-j 2 --out build/datasheet/codes
+	--at vpa=1.8,2.0,2.2,2.4 --at vramp={vdd} --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/vpa
+DATASHEET_CODES := signoff sim $(CONFIG) pa --corner tt --at vpa=1.8 --at vramp={vdd} --at pset0=0,1 \
+	--at pset1=0,1 -j 4 --out build/datasheet/codes
 DATASHEET_VRAMP := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold --at vpa=1.8 \
 	--at vramp=0,0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.5 --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/vramp
 DATASHEET_REGULATED := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
@@ -100,20 +107,27 @@ datasheet-plots:
 		--vramp-runs build/datasheet/vramp --regulated-runs build/datasheet/regulated \
 		--rerun build/datasheet/waveform --doc doc
 
-# power-control plots: the loop's gain, the ramp testbench at tt and the model's burst spectrum
+# power-control plots: the loop's gain, the ramp testbenches and the loop alone at tt, and the burst spectrum
+# The two ramp benches take 15 to 25 minutes of one thread each, so one command runs them side by side.
 LOOP_RUN := signoff sim $(CONFIG) loop --corner tt --out build/loop-plots/loop
-RAMP_RUN := signoff sim $(CONFIG) ramp --corner tt --at vpa=2.4 --out build/loop-plots/ramp
-SPECTRUM_MODEL_RUN := signoff sim $(CONFIG) model --corner tt --samples 0 --out build/loop-plots/model
+RAMP_RUN := signoff sim $(CONFIG) ramp_rise ramp_fall --corner tt --at vpa=2.4 -j 2 --out build/loop-plots/ramp
+LINE_RUN := signoff sim $(CONFIG) line --corner tt --at vpa=2.4 --out build/loop-plots/line
+SPECTRUM_MODEL_RUN := signoff sim $(CONFIG) model --corner tt --samples 0 -j 2 --out build/loop-plots/model
 
 loop-plots: layout
 	$(LOOP_RUN) || [ $$? -eq 1 ]
 	$(RAMP_RUN) || [ $$? -eq 1 ]
+	$(LINE_RUN) || [ $$? -eq 1 ]
 	$(SPECTRUM_MODEL_RUN) || [ $$? -eq 1 ]
 	$(PYTHON) scripts/plot_loop.py build/loop-plots/loop/spec/loop/tt --command '$(LOOP_RUN)' --out doc/loop_gain.png
-	$(PYTHON) scripts/plot_ramp.py build/loop-plots/ramp/spec/ramp/tt_vpa_2.4 --command '$(RAMP_RUN)' \
+	$(PYTHON) scripts/plot_ramp.py build/loop-plots/ramp/spec/ramp_rise/tt_vpa_2.4 \
+		build/loop-plots/ramp/spec/ramp_fall/tt_vpa_2.4 build/loop-plots/line/spec/line/tt_vpa_2.4 \
+		--rise-command '$(RAMP_RUN)' --fall-command '$(RAMP_RUN)' --line-command '$(LINE_RUN)' \
 		--out doc/ramp_burst.png
 	$(PYTHON) scripts/plot_ramp_spectrum.py --model build/loop-plots/model/spec/model/tt \
-		--loop build/loop-plots/loop/spec/loop/tt/closed_loop.txt --out doc/ramp_spectrum.png
+		--model-command '$(SPECTRUM_MODEL_RUN)' --loop build/loop-plots/loop/spec/loop/tt --loop-command '$(LOOP_RUN)' \
+		--rise build/loop-plots/ramp/spec/ramp_rise/tt_vpa_2.4 --rise-command '$(RAMP_RUN)' \
+		--fall build/loop-plots/ramp/spec/ramp_fall/tt_vpa_2.4 --fall-command '$(RAMP_RUN)' --out doc/ramp_spectrum.png
 
 tools:
 	@missing=""; for tool in ngspice magic netgen klayout signoff patch; do \

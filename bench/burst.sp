@@ -12,18 +12,18 @@ VVRAMP VRAMP_SRC 0 {vdd}
 
 * carrier envelope, edges of 1 ns
 * on until 400 ns, a 40 ns gap, a long gap from 520 ns to 1020 ns so that the buffer bias
-* settles, off again from 1400 ns while EN is low, back at 1700 ns
+* settles, off again from 1700 ns while EN is low, back at 2000 ns
 VENV ENV 0 PWL(0 1 400n 1 401n 0 440n 0 441n 1 520n 1 521n 0 1020n 0 1021n 1
-+ 1400n 1 1401n 0 1700n 0 1701n 1)
++ 1700n 1 1701n 0 2000n 0 2001n 1)
 BRF EMF 0 V = {vin_peak}*v(env)*sin(2*pi*f0*time)
 RRF EMF RFIN 50
 RLOAD RFOUT 0 50
 
 * EN from host logic, 100 ps edges through 200 ohm
 * rises at 20 ns with the carrier on, a 2 ns low pulse at 1150.3 ns, falls at 1300.7 ns,
-* rises at 1420 ns with no carrier
+* rises at 1720 ns with no carrier
 VENS ENS 0 PWL(0 0 20n 0 20.1n {vdd} 1150.3n {vdd} 1150.4n 0 1152.3n 0 1152.4n {vdd}
-+ 1300.7n {vdd} 1300.8n 0 1420n 0 1420.1n {vdd})
++ 1300.7n {vdd} 1300.8n 0 1720n 0 1720.1n {vdd})
 REN ENS EN 200
 VP0 PSET0 0 {vdd}
 VP1 PSET1 0 {vdd}
@@ -31,7 +31,7 @@ VP1 PSET1 0 {vdd}
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .control
-tran 10p 1800n 0 5p
+tran 10p 2100n 0 5p
 if length(time) < 100
   echo "burst: transient did not complete"
   quit 1
@@ -61,13 +61,29 @@ let thin_drain_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + pe
 let c0_swing = abs(v(xdut.drain) - v(xdut.xnet.ser) - v(vpd))
 let c0_mim_peak_v = vecmax(v(vpd)) + vecmax(c0_swing)/3
 
-* VPA current at the end of the long gap and with EN low
+* VPA current at the end of the long gap, and with EN low over 20 ns from where VPD has
+* discharged below 50 mV. The window must end before the carrier stops at 1700 ns.
 let ivpa = i(vivpa)
 meas tran idle_a avg ivpa from=1000n to=1020n
-meas tran off_a avg ivpa from=1380n to=1400n
+meas tran discharged when v(vpd)=0.05 fall=1 td=1300.7n
+let off_end = discharged + 20n
+if off_end > 1700n
+  echo "burst: VPD is still above 50 mV at 1680 ns"
+  quit 1
+end
+meas tran off_a avg ivpa from=$&discharged to=$&off_end
+meas tran discharge_c integ ivpa from=1300.7n to=$&discharged
 let idle_vpa_ua = idle_a*1e6
 let off_vpa_ua = off_a*1e6
+let discharge_ns = (discharged - 1300.7n)*1e9
+let discharge_vpa_nc = discharge_c*1e9
 
-print thick_drain_peak_v thin_drain_peak_v c0_mim_peak_v idle_vpa_ua off_vpa_ua
+* VPD when EN falls, against the loop's target
+meas tran vpd_at_en_fall_v find v(vpd) at=1300.7n
+meas tran vramp_at_en_fall find v(vramp) at=1300.7n
+let vpd_ready_pct = 100*(vpd_at_en_fall_v/(1.0714*vramp_at_en_fall) - 1)
+
+print thick_drain_peak_v thin_drain_peak_v c0_mim_peak_v idle_vpa_ua off_vpa_ua discharge_ns discharge_vpa_nc
+print vpd_at_en_fall_v vpd_ready_pct
 .endc
 .end

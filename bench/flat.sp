@@ -24,15 +24,17 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 * EN is high from the start, so the enable latch starts set as in the pa testbench
 .nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0
 
+.param settle_time=400n
+.csparam settle_time={settle_time}
+
 .save v(rfout) v(vpd) v(vpa)
 
 .control
 let period = 1/915e6
 
-* Each transient starts from the loop's no-load operating point. VPD dips about 0.5 V as
-* the stage loads it and is back within 0.1% of its final value after about 520 ns (tt,
-* VPA 1.8 V), so the 16 cycles are taken from 600 ns.
-let settle = 600n
+* Each transient starts from the loop's no-load operating point, and the 16 cycles are
+* taken once the loop has settled on the stage's load.
+let settle = settle_time
 let t1 = settle
 let t2 = t1 + 16*period
 let t0 = t1 - period

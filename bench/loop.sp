@@ -8,7 +8,7 @@ Louvra power-control loop gain and closed-loop response
 * so the cases use 150 ohm and 180 ohm, 300 ohm and 760 ohm, and the divider alone.
 
 VDVDD DVDD 0 {vdd}
-VVPA VPA 0 2.4
+VVPA VPA 0 2.4 ac 0
 VEN EN 0 {vdd}
 
 * VRAMP from the host, a DVDD-domain source behind 1 kohm
@@ -33,23 +33,34 @@ RLOADREF VPDREF 0 1e12
 LVPDPREF VPDREF VPD_DECREF 0.3n
 CVPDREF VPD_DECREF 0 200p
 
+* With no carrier the cell's operating point rests on nanoamp currents, and at the default gmin
+* ngspice can stop short of it and fall back to a transient operating point.
+.options gmin=1e-15 itl1=1000
+
 .control
-save v(vpd) v(vramp) v(tap) v(amp) i(vinj) v(vpdref)
+save v(vpd) v(vramp) v(vpa) v(tap) v(amp) i(vinj) v(vpdref)
 setplot const
 let margin_worst = 1000
 let unity_worst = 1e12
+let midramp_worst = 1e12
 let failed = 0
 set margin_case = none
 set unity_case = none
+set midramp_case = none
 
-* Every case runs at VRAMP 1.5 V and again at the foot of a ramp (VRAMP 0.4 V), where the
-* divider alone gives the pass device the least current. The unity-gain figure is taken at
-* 1.5 V, since the foot cases carry less current by design.
-foreach level 1 2
+* Every case runs at VRAMP 1.5 V, halfway up a ramp (VRAMP 0.75 V) and at the foot of a ramp
+* (VRAMP 0.4 V), where the divider alone gives the pass device the least current. The unity-gain
+* figures are taken at code 11, at 1.5 V and at 0.75 V, since the foot carries less by design.
+foreach level 1 2 3
   if $level = 1
     alter vvramp dc = 1.5
     set level_name = vramp1v5
-  else
+  end
+  if $level = 2
+    alter vvramp dc = 0.75
+    set level_name = vramp0v75
+  end
+  if $level = 3
     alter vvramp dc = 0.4
     set level_name = vramp0v4
   end
@@ -184,6 +195,12 @@ foreach level 1 2
               set unity_case = $case
             end
           end
+          if $load > 3 and $level = 2
+            if case_unity < midramp_worst
+              let midramp_worst = case_unity
+              set midramp_case = $case
+            end
+          end
         else
           let failed = failed + 1
         end
@@ -199,7 +216,8 @@ if failed > 0
 else
   echo "phase_margin_deg = $&margin_worst"
   echo "unity_gain_mhz = $&unity_worst"
-  echo "worst margin at $margin_case, lowest code 11 unity gain at $unity_case"
+  echo "unity_midramp_mhz = $&midramp_worst"
+  echo "worst margin at $margin_case, lowest code 11 unity gain at $unity_case and $midramp_case"
 end
 
 * closed-loop response from the VRAMP pin, code 11 at 150 ohm, 200 pF, VPA 2.4 V
@@ -215,5 +233,13 @@ alter @vvramp[acmag] = 1
 ac dec 20 1k 1g
 let closed_loop = v(vpd) / v(vramp)
 wrdata closed_loop.txt closed_loop
+
+* VPD against VPA in the same case
+alter @vvramp[acmag] = 0
+alter @vvpa[acmag] = 1
+ac lin 1 1meg 1meg
+let vpd_vpa = v(vpd) / v(vpa)
+let vpd_vpa_1mhz_db = 20*log10(mag(vpd_vpa))
+print vpd_vpa_1mhz_db
 .endc
 .end

@@ -5,6 +5,9 @@ Louvra steady-state power, efficiency and harmonics
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 .param pset0=1 pset1=1
 .param vramp={vdd}
+* time a regulating loop gets to settle from its no-load operating point
+.param regulate_time=280n
+.csparam regulate_time={regulate_time}
 
 * host supplies
 VDVDD DVDD_SRC 0 {vdd}
@@ -35,7 +38,7 @@ let period = 1/915e6
 op
 let regulating = (v(vramp) gt 0.05)*(1.0714*v(vramp) lt v(vpa) - 0.1)
 setplot const
-let t2 = 120n + op1.regulating*480n
+let t2 = 120n + op1.regulating*regulate_time
 let t1 = t2 - 16*period
 let t0 = t1 - period
 tran 1p $&t2 $&t0 5p

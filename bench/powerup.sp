@@ -10,8 +10,11 @@ VDVDD DVDD_SRC 0 PWL(0 0 100n 0 150n {vdd})
 VVRAMP VRAMP_SRC DVDD_SRC 0
 .include bench/supplies.inc
 
-* no carrier until 490 ns
-VENV ENV 0 PWL(0 0 490n 0 491n 1)
+.csparam vdd_level={vdd}
+
+* No carrier until 900 ns, once the loop has brought VPD up from VSS (about 5 V/us, the
+* gate driver's current into the Miller capacitor), so the stage then runs at its regulated VPD.
+VENV ENV 0 PWL(0 0 900n 0 901n 1)
 BRF EMF 0 V = {vin_peak}*v(env)*sin(2*pi*f0*time)
 RRF EMF RFIN 50
 RLOAD RFOUT 0 50
@@ -23,7 +26,7 @@ RP1 DVDD PSET1 200
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .control
-tran 10p 590n 0 5p
+tran 10p 1000n 0 5p
 if length(time) < 100
   echo "powerup: transient did not complete"
   quit 1
@@ -47,11 +50,27 @@ let mids[5] = peak_xub2
 let mids[6] = peak_xub3
 let powerup_thin_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + peak_xub0 + peak_xub1 + peak_xub2 + peak_xub3)
 let ivpa = i(vivpa)
-meas tran idle_a avg ivpa from=470n to=490n
+meas tran idle_a avg ivpa from=880n to=900n
 let powerup_idle_vpa_ua = idle_a*1e6
 * VPD's distance from VSS, so that a node a few picovolts below it is no negative figure
 let vpd_abs = abs(v(vpd))
 meas tran vpd_absent_peak_v max vpd_abs from=0 to=100n
-print powerup_thick_peak_v powerup_thin_peak_v powerup_idle_vpa_ua vpd_absent_peak_v
+* The loop's bias reference, by its PMOS diode's gate voltage from DVDD, from DVDD entering
+* its range (1.71 V, or 2% below a lower corner's level) until it stays within 2 mV, about 5%
+* of the reference current, of its value just before the carrier.
+let pf_vgs = v(dvdd) - v(xdut.xpctl.xl.pf)
+meas tran pf_final find pf_vgs at=880n
+let pf_off = abs(pf_vgs - pf_final)
+let range_low = min(1.71, 0.98*vdd_level)
+meas tran dvdd_in_range when v(dvdd)=$&range_low rise=1
+meas tran pf_last when pf_off=2m fall=LAST
+let bias_start_ns = (pf_last - dvdd_in_range)*1e9
+
+* VPD when the carrier arrives, against the loop's target
+meas tran vpd_at_carrier_v find v(vpd) at=900n
+meas tran vramp_at_carrier find v(vramp) at=900n
+let vpd_ready_pct = 100*(vpd_at_carrier_v/(1.0714*vramp_at_carrier) - 1)
+print powerup_thick_peak_v powerup_thin_peak_v powerup_idle_vpa_ua vpd_absent_peak_v vpd_at_carrier_v vpd_ready_pct
+print bias_start_ns
 .endc
 .end

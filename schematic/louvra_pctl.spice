@@ -1,7 +1,9 @@
 * louvra_pctl: supply-tracking regulator from VPA to VPD, VPD = 1.07 VRAMP
 
-* The error amplifier runs from DVDD and the gate drive from VPA. The second stage takes its
-* tail current from a replica of the pass device, so the loop bandwidth follows the load.
+* The error amplifier runs from DVDD and the gate drive from VPA. The drive's small-signal gain
+* follows the pass current through a replica, its large-signal current comes from a rectified
+* boost that only acts on errors of more than about 10 mV, and near VRAMP 0 a foot current clamps
+* the pass gate just above where the pass device conducts.
 * TAP and FBIN are ports of the open cell so that the loop testbench can break the loop there.
 .subckt louvra_pctl_open VRAMP EN VPD VPA DVDD VSS TAP FBIN
 
@@ -22,8 +24,9 @@ XRB1 DB1 DB2 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XRB2 DB2 DB3 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XRB3 DB3 DB4 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XRB4 DB4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
-* 2 pF over 4 pF, the inverse of the resistor ratio, keeps the tap flat in frequency
+* 2.2 pF over 4 pF, the inverse of the resistor ratio once the input pair's 0.4 pF is counted
 XCT VPD TAP sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
+XCTA VPD TAP sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 m=1
 XCB TAP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=4
 
 * VRAMP divider, 9 over 5 of the same unit, VRAMP/2.8 at SET, 4.5 uA at VRAMP 1.89 V
@@ -41,109 +44,161 @@ XSB1 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XSB2 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XSB3 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XSB4 RB4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
-* 5 pF over 9 pF, the inverse of 9 over 5
+* 5.25 pF over 9 pF, with the input pair counted as on TAP
 XCST VRAMP SET sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=5
+XCSTA VRAMP SET sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 m=1
 XCSB SET VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=9
 
-* bias reference, about 0.7 uA from 1.66 Mohm, off while EN is low
-XPF PF PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRREF PF NS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XNEN NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a copy for the gate of the replica limiter
-XPN NF PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNF NF NF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias reference, a beta multiplier
+* The reference current is about 70 mV over 17.4 kohm, 5 uA (ss_cold) to 13 uA, so the first
+* stage's gain, a current times a resistor of the same kind over the thermal voltage, holds
+* over temperature and process. All DVDD-side mirrors are 4 uA per square of it.
+XPF PF PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS DVDD SB VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
+XPR RN PF SB DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNRB RN RN NS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRA PF RN NS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNEN NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPOFF PF EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNOFF RN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* first stage, fixed gain near 10 into resistor loads
-* low-Vt PMOS with the body on DVDD, so the pair works with its inputs at 0 V
-* and its tail still has headroom with the inputs at 0.68 V
-XT1 T1 PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XM1 O1 SET T1 DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XM2 O2 FBIN T1 DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* 156 kohm, outputs near 0.5 V so that the second stage pair keeps its headroom
-XRO1 O1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=160
-XRO2 O2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=160
+* start-up
+* K rests low while the reference carries nothing, and XSU then pulls PF down. The weak XSW
+* defines K even in the zero-current state, which the operating point otherwise can find.
+XSU NS K PF DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS K PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD K ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW K EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* second stage tail, a floor under 1 nA plus twice the replica current
-* The floor sets the loop bandwidth with no carrier, where the pass device runs on the
-* divider current alone (1 uA at VRAMP 0.4 V), so it comes from 16 long devices in series.
-XTF0 TF0 PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF1 TF1 PF TF0 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF2 TF2 PF TF1 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF3 TF3 PF TF2 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF4 TF4 PF TF3 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF5 TF5 PF TF4 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF6 TF6 PF TF5 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF7 TF7 PF TF6 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF8 TF8 PF TF7 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF9 TF9 PF TF8 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF10 TF10 PF TF9 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF11 TF11 PF TF10 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF12 TF12 PF TF11 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF13 TF13 PF TF12 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF14 TF14 PF TF13 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTF15 T PF TF14 DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTA T BP DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPB BP BP DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS reference, a quarter of the reference current
+XPN NF PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNF NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* load replica, W/L of 1/1850 of the pass device
-* Longer than the pass device, so that its current does not rise with its larger drain
-* voltage while the pass device runs on the divider current alone.
-XR RD PG VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.75 ad=1.8 as=1.8 pd=7.2 ps=7.2
+* first stage, gain near 10 into resistor loads
+* Low-Vt PMOS with the body on DVDD, so the pair works with its inputs at 0 V. It is large for
+* offset: the pair's own share is about 0.9 mV sigma.
+XT1 T1 PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1 O1 SET T1 DVDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XM2 O2 FBIN T1 DVDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* 36 kohm, outputs near 0.35 V. XRO1 is 2.5% short, which cancels the offset that the
+* pull-up's deliberate 10% excess (XPM) would otherwise leave at the input.
+XRO1 O1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.1
+XRO2 O2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36
+
+* second stage, a balanced pair whose tail follows the pass current
+XTA T2 BP DVDD DVDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB BP BP DVDD DVDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 D1 O2 T2 DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 D2 O1 T2 DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XND1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pull-down, through a thick cascode to PG
+XNM2 X D2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNCD PG DVDD X VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+
+* pull-up, folded into the VPA domain
+* XPM is 10% stronger than the pull-down, so the loop from PG through the replica and the tail
+* back to PG is negative at every corner. At 5% it turned the loop's sign at ff, 85 C.
+XNM1 Y D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNCU U DVDD Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+XPU U U VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+XPM PG U VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5 ad=13.2 as=13.2 pd=45.2 ps=45.2
+
+* tail from the replica
+* The replica is 1/1850 of the pass device. XRO takes its first 80 nA to 150 nA away, so that
+* with no carrier only the floor sets the gain, and XNL limits the tail to about 3 uA.
+XR RD PG VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XNRD RD RD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XNRM RL RD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* limits the replica branch, because with the loop saturated the replica's current
-* rises several times past its share and would pull the tail with it
-XNL BP NF RL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=121 ps=121
+XRO RD NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNL BP NF RL VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* floor of 0.3 nA to 0.7 nA
+XFL PFL NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPFL PFL PFL DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTFL T2 PFL DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second stage, a transconductor into the pass gate
-* Both halves mirror at the same ratio with no skew, so a change of tail current barely moves the
-* current into PG and the loop through the replica stays below unity.
-XM3 D1 O2 T DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XM4 D2 O1 T DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* thick mirrors, so the sink can face PG at up to 2.4 V without a cascode
-XND1 D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XND2 D2 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XNM1 X1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XNM2 PG D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XPD X1 X1 VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XPM PG X1 VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* boost, a pair on the first stage's outputs split in quarters
+* Each half compares one quarter's current against a mirror of the other side's and a
+* threshold, and only the excess reaches PG, so the boost adds nothing at zero error and its
+* own offset counts a tenth at the input.
+XTB TB PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBA1 NA O2 TB DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBA2 ZU O2 TB DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBB1 ZD O1 TB DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBB2 NB O1 TB DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNAM ZD NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNBM ZU NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTHD ZD NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTHU ZU NF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD ZD ZD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRU ZU ZU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 9 times, about 50 uA each way for 100 mV of VPD error. More rings on the fall with 200 pF.
+XBD X ZD VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XBU Y ZU VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* slew boost for the foot of a ramp
-* The pass gate must fall about 0.8 V before the pass device conducts, which the floor current
-* would take milliseconds to do. A comparator on the first stage outputs turns a sink on PG
-* on while VPD is more than about 20 mV short, and off again inside that band.
-XKT KT PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XK1 VSS O1 KT DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK2 KW O2 KT DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKD KW KW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKM K KW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKS K PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKO K ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* W/L of 1, strong enough at ss_cold yet with only a small bump at the foot at ff_cold
-XNB YB K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNBC PG DVDD YB VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+* fall sink on VPD
+* The pass device cannot sink, so with 760 ohm and 1 nF VPD would fall with a 760 ns time
+* constant. A pair of its own drives a sink once VPD is more than about 15 mV above its target.
+* Its gain is kept low, because it acts on VPD directly and not through the Miller capacitor.
+XTFS TFS PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFSA ZF O2 TFS DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFSB NFB O1 TFS DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNFB NFB NFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFM ZF NFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFTZ ZF NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRF ZF ZF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFA FP ZF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* regular Vt, because the leakage of a low-Vt mirror here, times 30, showed in the idle current
+XFP FP FP DVDD DVDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFPM FSD FP DVDD DVDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFSD FSD FSD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XFSM VPD FSD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=36 as=36 pd=121.2 ps=121.2
 
-* the same comparator the other way, pulling PG up while VPD is more than about 20 mV high
-* Kept weak, so that it pulls VPD back after the boost overshoots with no carrier but does not
-* reverse the ramp at the foot.
-XUT UT PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XU1 VSS O2 UT DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2 UW O1 UT DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUD UW UW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUM U UW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUS U PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUO U ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNU YU U VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNUC XU DVDD YU VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
-XPUD XU XU VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XPUM PG XU VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* foot current, 0.4 uA to 1 uA at VRAMP 0, gone by VRAMP 0.2 V
+XG TG PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGA GA VRAMP TG DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGB VSS VSS TG DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGN GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pair's tail leaks past VRAMP 0.4 V, so its first 0.1 uA is taken off.
+XGTH GA NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* loop gain at the foot
+XGT BP GA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* VPD sink at the foot, for the pass device's current at the clamp
+XGS GS GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XGSC VPD DVDD GS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+
+* clamp reference, a replica of the pass device over a level shift, on 1/20 of the foot current
+* The stack rests low while EN is low, so that it settles from below in tens of nanoseconds.
+* The pass device carries 5 uA to 30 uA at the clamp point, which XGS absorbs.
+XCSW VS QB VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMR VR VR VS VPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMY VY VY VR VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XYS YS GA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XYSC VY DVDD YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XYP VY ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* clamp on PG, 80 times the level shift, and its sink on VPD
+XMCL CLD VY PG VPA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=48 as=48 pd=161.2 ps=161.2
+XCLE CLE QB CLD VPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XDCL CLE CLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLS CLS CLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLSC VPD DVDD CLS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
 
 * pass device, 3.7 mm for 52 mV of dropout at 11 mA with the gate at VSS at ss_hot, VPA 1.8 V
 XP VPD PG VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=3700 l=0.5 nf=74 ad=1.11e+03 as=1.14e+03 pd=3.74e+03 ps=3.85e+03
 
-* Miller capacitor across the pass device, 16 pF
-* It makes PG the dominant pole and moves the VPD pole up to about gm/CL.
-XCC VPD PG sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=5
+* Miller capacitor, 9.6 pF, behind 1.6 kohm
+* The resistor's zero gives back about 10 degrees at 1 nF on the fast corners. Its pole with the
+* pass gate sits near 20 MHz, where the boost would ring with more.
+XCC VPD CZ sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=3
+XRZ CZ PG VSS sky130_fd_pr__res_high_po w=0.35 l=0.6
+
+* VPD sink, about 2 uA, the least load while EN is high
+XSK SK NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSKC VPD DVDD SK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * enable, shifted into the VPA domain
 XIP ENB EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -158,8 +213,9 @@ XLP2 Q QB VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps
 XSNS QB DVDD VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XQD Q QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
-* off state, pass gate to VPA, then the discharge
+* off state, pass gate and pull-up to VPA, then the discharge
 XOFF PG Q VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2
+XOFU U Q VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * DIS is fed from PG itself, so the discharge turns on only as the pass gate reaches VPA
 XDP DIS Q PG VPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XDN DIS Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

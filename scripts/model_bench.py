@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import traceback
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -68,18 +67,11 @@ def main():
     corner = blocks.Corner.from_environment()
     levels = [corner.vdd] + list(REGULATED.values())
 
-    # The regulated pa runs are the longest, so they go first; the block runs and the
-    # pa run at DVDD share the other thread.
-    with ThreadPoolExecutor(2) as pool:
-        regulated = {name: pool.submit(transistor_run, corner, f"pa_{name}", vramp)
-                     for name, vramp in REGULATED.items()}
-        transistors = pool.submit(transistor_run, corner)
-        others = pool.submit(block_runs, corner)
-        supplies = pool.submit(supply_run, corner, levels)
-        curves, vcas, capacitance, load, floor = others.result()
-        pa, gate = transistors.result()
-        regulated = {name: future.result()[0] for name, future in regulated.items()}
-        curves_by_level, vramp_pins = supplies.result()
+    # One run at a time, because signoff already runs the corners side by side.
+    regulated = {name: transistor_run(corner, f"pa_{name}", vramp)[0] for name, vramp in REGULATED.items()}
+    pa, gate = transistor_run(corner)
+    curves, vcas, capacitance, load, floor = block_runs(corner)
+    curves_by_level, vramp_pins = supply_run(corner, levels)
 
     name = os.environ.get("SIGNOFF_CORNER", "")
     path = os.path.join(corner.folder, "parameters.json")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""VPD settling and the RFOUT envelope of the ramped burst, from the waveforms that bench/ramp.sp writes."""
+"""VPD and the RFOUT envelope of a ramped burst's rise or fall, from the waveforms that bench/ramp_rise.sp
+and bench/ramp_fall.sp write."""
 
 import math
 import os
@@ -7,17 +8,22 @@ import sys
 
 import numpy as np
 
+from ramp_shape import ShapeError, half_lag, slope_ratio
+
 F0 = 915e6
 POINTS_PER_CYCLE = 64
 WAVES = "ramp_waves.txt"
 TIMING = "ramp_timing.txt"
-TIMING_NAMES = ["rise_start", "ramp_time", "step_start", "step_time", "fall_start", "stop_time"]
-COLUMNS = ["time", "v(rfout)", "v(vpd)", "v(vramp)", "v(vpa)"]
+# the rise's timing names its start, the fall's its own
+EDGES = {"rise": ["rise_start", "ramp_time", "stop_time"], "fall": ["fall_start", "ramp_time", "stop_time"]}
+COLUMNS = ["time", "v(rfout)", "v(vpd)", "v(vramp)"]
 
-# the held value is the mean over the last 50 ns before VPA steps
+# VPD's held value is its mean over the last 50 ns of the rise's run, or the 50 ns before the fall
 HELD_WINDOW = 50e-9
 # settling is judged from 500 ns after the rising ramp ends
 SETTLE_DELAY = 500e-9
+# the envelope left after the fall is its mean from the fall's end, over 50 ns or more
+AFTER_FALL = 50e-9
 # A reversal must exceed 1% of the held envelope, so that cycle-to-cycle numerical noise
 # on a flat stretch is not counted.
 REVERSAL_FRACTION = 0.01
@@ -46,18 +52,24 @@ def read_timing(path):
         except ValueError:
             raise RampDataError(f"{path}: {name.strip()} is not a number: {value.strip()!r}") from None
 
-    missing = [name for name in TIMING_NAMES if name not in timing]
+    edges = [edge for edge, names in EDGES.items() if names[0] in timing]
+    if len(edges) != 1:
+        raise RampDataError(f"{path}: names neither rise_start nor fall_start, or both")
+    edge = edges[0]
+    missing = [name for name in EDGES[edge] if name not in timing]
     if missing:
         raise RampDataError(f"{path}: missing {', '.join(missing)}")
-    bad = [name for name in TIMING_NAMES if not math.isfinite(timing[name])]
+    bad = [name for name in EDGES[edge] if not math.isfinite(timing[name])]
     if bad:
         raise RampDataError(f"{path}: not finite: {', '.join(bad)}")
 
-    order = [timing["rise_start"], timing["rise_start"] + timing["ramp_time"] + SETTLE_DELAY,
-             timing["step_start"], timing["step_start"] + timing["step_time"], timing["fall_start"],
-             timing["fall_start"] + timing["ramp_time"], timing["stop_time"]]
-    if timing["rise_start"] < HELD_WINDOW or any(later < earlier for earlier, later in zip(order, order[1:])):
+    start = timing[EDGES[edge][0]]
+    end = start + timing["ramp_time"]
+    tail = SETTLE_DELAY + HELD_WINDOW if edge == "rise" else AFTER_FALL
+    # a picosecond of slack, so that a stop time written as the exact sum is not refused
+    if timing["ramp_time"] <= 0 or start < HELD_WINDOW or timing["stop_time"] < end + tail - 1e-12:
         raise RampDataError(f"{path}: the burst's times are out of order")
+    timing["edge"] = edge
     return timing
 
 
@@ -149,62 +161,67 @@ def count_reversals(values, rising, threshold):
 
 def figures(timing, waves):
     time = waves["time"]
-    if time[0] > timing["rise_start"] or time[-1] < timing["stop_time"] - 1e-12:
+    if time[0] > 0 or time[-1] < timing["stop_time"] - 1e-12:
         raise RampDataError(f"the waveforms run from {time[0]:.4g} s to {time[-1]:.4g} s, "
-                            f"short of the burst's {timing['stop_time']:.4g} s")
-
-    rise_end = timing["rise_start"] + timing["ramp_time"]
-    fall_end = timing["fall_start"] + timing["ramp_time"]
-    held_start = timing["step_start"] - HELD_WINDOW
+                            f"not over the burst's 0 s to {timing['stop_time']:.4g} s")
+    rising = timing["edge"] == "rise"
+    start = timing["rise_start"] if rising else timing["fall_start"]
+    end = start + timing["ramp_time"]
+    stop = timing["stop_time"]
 
     # VPD is taken as its mean over each carrier cycle, so that the carrier's ripple on the
-    # pin does not read as overshoot or settling error.
+    # pin does not read as overshoot, settling error or slope.
     starts, vpd = cycle_mean(time, waves["v(vpd)"])
     _, vramp = cycle_mean(time, waves["v(vramp)"])
     _, envelope = cycle_envelope(time, waves["v(rfout)"])
     ends = starts + 1 / F0
 
-    def within(start, stop, least=1):
-        selected = (starts >= start - 1e-15) & (ends <= stop + 1e-15)
+    def within(first, last, least=1):
+        selected = (starts >= first - 1e-15) & (ends <= last + 1e-15)
         if np.count_nonzero(selected) < least:
-            raise RampDataError(f"too few whole carrier cycles from {start:.4g} s to {stop:.4g} s")
+            raise RampDataError(f"too few whole carrier cycles from {first:.4g} s to {last:.4g} s")
         return selected
 
-    held_cycles = within(held_start, timing["step_start"])
+    held_cycles = within(stop - HELD_WINDOW, stop) if rising else within(start - HELD_WINDOW, start)
     held = float(np.mean(vpd[held_cycles]))
     if held <= 0:
         raise RampDataError(f"VPD holds at {held:.4g} V")
     held_envelope = float(np.mean(envelope[held_cycles]))
     if held_envelope <= 0:
         raise RampDataError("the held RFOUT envelope is zero")
-    threshold = REVERSAL_FRACTION * held_envelope
-
-    rising = within(timing["rise_start"], timing["step_start"])
-    settling = within(rise_end + SETTLE_DELAY, timing["step_start"])
-    stepping = within(timing["step_start"], timing["fall_start"])
-    rise_cycles = within(timing["rise_start"], rise_end, 2)
-    fall_cycles = within(timing["fall_start"], fall_end, 2)
-    reversals = (count_reversals(envelope[rise_cycles], True, threshold)
-                 + count_reversals(envelope[fall_cycles], False, threshold))
-
-    # tracking through both ramps, against VPD scaled from its held value by the VRAMP pin
     held_vramp = float(np.mean(vramp[held_cycles]))
     if held_vramp <= 0:
         raise RampDataError(f"VRAMP holds at {held_vramp:.4g} V")
-    ramps = rise_cycles | fall_cycles
-    tracking = np.abs(vpd[ramps] - held * vramp[ramps] / held_vramp)
-    after_fall = within(fall_end, timing["stop_time"])
 
-    return {
+    ramp_cycles = within(start, end, 2)
+    reversals = count_reversals(envelope[ramp_cycles], rising, REVERSAL_FRACTION * held_envelope)
+    # the target is VPD's held value scaled by the VRAMP pin, 1.07 VRAMP less the loop's tracking error
+    target = held * vramp / held_vramp
+    tracking = np.abs(vpd[ramp_cycles] - target[ramp_cycles])
+    # the envelope's shape is judged against the VRAMP pin scaled to the held envelope
+    envelope_target = held_envelope * vramp / held_vramp
+    try:
+        shape = {
+            "envelope_slope_ratio": slope_ratio(starts, envelope, envelope_target, start, stop, rising),
+            "envelope_lag_ns": 1e9 * half_lag(starts, envelope, envelope_target, held_envelope, rising,
+                                              start - HELD_WINDOW),
+        }
+    except ShapeError as error:
+        raise RampDataError(str(error)) from None
+
+    values = {
         "vpd_held_v": held,
         "envelope_held_v": held_envelope,
-        "vpd_overshoot_pct": 100 * (float(np.max(vpd[rising])) - held) / held,
-        "vpd_settle_pct": 100 * float(np.max(np.abs(vpd[settling] - held))) / held,
         "envelope_reversals": reversals,
-        "vpd_vpa_step_mv": 1000 * float(np.max(np.abs(vpd[stepping] - held))),
         "vpd_ramp_error_pct": 100 * float(np.max(tracking)) / held,
-        "envelope_after_fall_pct": 100 * float(np.mean(envelope[after_fall])) / held_envelope,
     }
+    values.update(shape)
+    if rising:
+        values["vpd_overshoot_pct"] = 100 * (float(np.max(vpd[within(start, stop)])) - held) / held
+        values["vpd_settle_pct"] = 100 * float(np.max(np.abs(vpd[within(end + SETTLE_DELAY, stop)] - held))) / held
+    else:
+        values["envelope_after_fall_pct"] = 100 * float(np.mean(envelope[within(end, stop)])) / held_envelope
+    return values
 
 
 def main(argv):

@@ -5,6 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,7 +232,7 @@ LOWER_PEAKS = [1.31, 1.45, 1.12, 1.58, 1.27, 1.40]
 
 BURST = {
     "vdd": VDD, "vpa": 2.4, "pin_dbm": 0, "vpd_dc": 1.93,
-    "idle_start": 4e-6, "idle_end": 6e-6, "off_start": 0.2e-6, "off_end": 0.8e-6,
+    "idle_start": 4e-6, "idle_end": 6e-6, "off_level": 0.3e-6, "discharged": 1.5e-6,
     "drain_peak": 7.3, "swing_high": 4.5, "swing_low": -6.0,
 }
 
@@ -269,7 +270,36 @@ def test_burst_mim_peak(burst_largest_first):
 def test_burst_supply_currents(burst_largest_first):
     figures = burst_largest_first.figures
     assert figures["idle_vpa_ua"] == pytest.approx(1e6 * (BURST["idle_start"] + BURST["idle_end"]) / 2, rel=1e-4)
-    assert figures["off_vpa_ua"] == pytest.approx(1e6 * (BURST["off_start"] + BURST["off_end"]) / 2, rel=1e-4)
+    assert figures["off_vpa_ua"] == pytest.approx(1e6 * BURST["off_level"], rel=1e-4)
+
+
+def burst_discharge(discharged):
+    """When VPD crosses 50 mV after EN falls, and the charge the stand-in draws from VPA until then."""
+    crossing = 1310e-9 + (discharged - 1310e-9) * (1 - 0.05 / BURST["vpd_dc"])
+    time = np.linspace(1300.7e-9, crossing, 20001)
+    current = np.interp(time, [1300e-9, 1340e-9], [10e-3, BURST["off_level"]])
+    return crossing, float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)))
+
+
+def test_burst_discharge(burst_largest_first):
+    crossing, charge = burst_discharge(BURST["discharged"])
+    assert burst_largest_first.figures["discharge_ns"] == pytest.approx(1e9 * (crossing - 1300.7e-9), abs=0.05)
+    assert burst_largest_first.figures["discharge_vpa_nc"] == pytest.approx(1e9 * charge, rel=1e-3)
+
+
+def test_burst_vpd_ready(burst_largest_first):
+    # the stand-in's VRAMP pin is 700 kohm behind the host's 1 kohm, and VPD holds until 1310 ns
+    vramp = VDD * 700e3 / 701e3
+    figures = burst_largest_first.figures
+    assert figures["vpd_at_en_fall_v"] == pytest.approx(BURST["vpd_dc"], abs=1e-6)
+    assert figures["vpd_ready_pct"] == pytest.approx(100 * (BURST["vpd_dc"] / (1.0714 * vramp) - 1), abs=1e-4)
+
+
+def test_burst_late_discharge(tmp_path):
+    # VPD still above 50 mV 20 ns before the carrier stops, so the off window cannot fit
+    params = BURST | dict(zip(UNITS, [1.62] + LOWER_PEAKS)) | {"discharged": 1.72e-6}
+    run = simulate("burst", fake_text("burst"), {name: number(value) for name, value in params.items()}, tmp_path)
+    assert_no_figure(run, ["off_vpa_ua", "discharge_ns", "discharge_vpa_nc"])
 
 
 def test_burst_without_series_node(tmp_path):
@@ -287,7 +317,7 @@ def test_burst_without_unit(tmp_path, unit):
 
 POWERUP = {
     "vdd": VDD, "vpa": 2.4, "pin_dbm": 0,
-    "idle_start": 3e-6, "idle_end": 5e-6, "drain_peak": 8.1, "vpd_peak": 0.037,
+    "idle_start": 3e-6, "idle_end": 5e-6, "drain_peak": 8.1, "vpd_peak": 0.037, "vpd_run": 1.9,
 }
 POWERUP_PEAKS = [1.31, 1.45, 1.12, 1.77, 1.58, 1.27, 1.40]
 
@@ -304,6 +334,14 @@ def test_powerup_figures(tmp_path):
     expected = 1e6 * (POWERUP["idle_start"] + POWERUP["idle_end"]) / 2
     assert figures["powerup_idle_vpa_ua"] == pytest.approx(expected, rel=1e-4)
     assert figures["vpd_absent_peak_v"] == pytest.approx(POWERUP["vpd_peak"], abs=1e-4)
+
+
+def test_powerup_vpd_ready(tmp_path):
+    # VRAMP follows DVDD through the host's 1 kohm into the stand-in's 700 kohm
+    figures = powerup_run(tmp_path).figures
+    assert figures["vpd_at_carrier_v"] == pytest.approx(POWERUP["vpd_run"], abs=1e-6)
+    expected = 100 * (POWERUP["vpd_run"] / (1.0714 * VDD * 700e3 / 701e3) - 1)
+    assert figures["vpd_ready_pct"] == pytest.approx(expected, abs=1e-4)
 
 
 def test_powerup_vpd_after_dvdd_ignored(tmp_path):

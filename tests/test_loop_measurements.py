@@ -20,7 +20,7 @@ SIGNOFF_PARAMS = ".param vdd=1.8 vpa=1.8 pin_dbm=0"
 TARGET = 3 / 2.8
 SOURCE_R = 1e3
 LEAD = 0.3e-9
-LEVELS = [("vramp1v5", 1.5), ("vramp0v4", 0.4)]
+LEVELS = [("vramp1v5", 1.5), ("vramp0v75", 0.75), ("vramp0v4", 0.4)]
 LOADS = [("open", 1e12), ("ohm760", 760.0), ("ohm300", 300.0), ("ohm180", 180.0), ("ohm150", 150.0)]
 DECOUPLING = [("pf200", 200e-12), ("nf1", 1e-9)]
 SUPPLIES = [("vpa1v9", 1.9), ("vpa2v4", 2.4)]
@@ -41,7 +41,7 @@ PLAIN = {
     "set_error": 0, "polarity": 1, "closed_offset": 0,
     "foot_gain": 1, "vpa_gain": 1, "heavy_gain": 1,
     "foot_pole": 1, "vpa_pole": 1, "heavy_pole": 1, "heavy_current": 7e-3,
-    "light_gain": 1, "light_pole": 1, "light_current": 1e-6,
+    "light_gain": 1, "light_pole": 1, "light_current": 1e-6, "vpa_r": 1e12,
 }
 
 # Gains that differ from case to case, behind 20 ohm into the decoupling. The foot cases and
@@ -57,7 +57,8 @@ WORST_EARLY = VARIED | {
 # worst margin at the last case, lowest code 11 unity gain at 150 ohm and VPA 2.4 V
 WORST_LATE = VARIED | {
     "foot_pole": 0.2, "vpa_gain": 1.1, "vpa_pole": 1.25,
-    "heavy_gain": 1.3, "heavy_pole": 0.6, "heavy_current": 2.5e-3,
+    "heavy_gain": 1.3, "heavy_pole": 0.6, "heavy_current": 2.75e-3,
+    "light_pole": 0.7, "light_current": 3e-3,
 }
 
 
@@ -114,7 +115,7 @@ def simulate(folder, params, fake=FAKE.read_text()):
 
 
 def worst_cases(log):
-    match = re.search(r"(?m)^worst margin at (\w+), lowest code 11 unity gain at (\w+)\s*$", log)
+    match = re.search(r"(?m)^worst margin at (\w+), lowest code 11 unity gain at (\w+) and (\w+)\s*$", log)
     assert match, "no worst case line"
     return match.groups()
 
@@ -146,10 +147,15 @@ def loop_gain(freq, case, params):
     first_pole = 3 * params["unity"] / params["dc_gain"]
     forward = params["dc_gain"] * gain / ((1 + 1j * freq / first_pole) * (1 + 1j * freq / (pole * params["pole"])))
 
+    load = 1 / load_admittance(freq, case, params)
+    return forward * load / (load + params["rout"]) / 3
+
+
+def load_admittance(freq, case, params):
+    """The load, its decoupling behind the lead, and the resistance to VPA, which is grounded in AC."""
     omega = 2 * np.pi * freq
     branch = 1j * omega * LEAD + 1 / (1j * omega * case.decoupling)
-    load = case.load * branch / (case.load + branch)
-    return forward * load / (load + params["rout"]) / 3
+    return 1 / case.load + 1 / branch + 1 / params["vpa_r"]
 
 
 def crossing(case, params):
@@ -197,11 +203,13 @@ def test_plain_loop_every_case(plain):
     assert printed == [case.name for case in CASE_ORDER]
 
 
-@pytest.mark.parametrize("params, margin_case, unity_case", [
-    pytest.param(WORST_EARLY, "vramp1v5_open_nf1_vpa2v4", "vramp1v5_ohm180_nf1_vpa1v9", id="worst_early"),
-    pytest.param(WORST_LATE, "vramp0v4_ohm150_nf1_vpa2v4", "vramp1v5_ohm150_nf1_vpa2v4", id="worst_late"),
+@pytest.mark.parametrize("params, margin_case, unity_case, midramp_case", [
+    pytest.param(WORST_EARLY, "vramp1v5_open_nf1_vpa2v4", "vramp1v5_ohm180_nf1_vpa1v9",
+                 "vramp0v75_ohm150_nf1_vpa1v9", id="worst_early"),
+    pytest.param(WORST_LATE, "vramp0v4_ohm150_nf1_vpa2v4", "vramp1v5_ohm150_nf1_vpa2v4",
+                 "vramp0v75_ohm150_nf1_vpa2v4", id="worst_late"),
 ])
-def test_worst_cases(tmp_path, params, margin_case, unity_case):
+def test_worst_cases(tmp_path, params, margin_case, unity_case, midramp_case):
     run = simulate(tmp_path, params)
     expected = {case.name: crossing(case, params) for case in CASE_ORDER}
     for name, (unity, margin) in expected.items():
@@ -210,8 +218,10 @@ def test_worst_cases(tmp_path, params, margin_case, unity_case):
 
     # the model puts the worst cases where the names say, with lower unity gains left out
     code_11 = [case.name for case in CASE_ORDER if case.vramp > 1 and case.load < 200]
+    midramp = [case.name for case in CASE_ORDER if case.vramp == 0.75 and case.load < 200]
     assert min(expected, key=lambda name: expected[name][1]) == margin_case
     assert min(code_11, key=lambda name: expected[name][0]) == unity_case
+    assert min(midramp, key=lambda name: expected[name][0]) == midramp_case
     foot = [name for name in expected if name.startswith("vramp0v4")]
     lighter = [name for name in expected if name.startswith("vramp1v5") and name not in code_11]
     assert min(expected[name][0] for name in foot) < expected[unity_case][0]
@@ -219,7 +229,8 @@ def test_worst_cases(tmp_path, params, margin_case, unity_case):
 
     assert run.figures["phase_margin_deg"] == pytest.approx(expected[margin_case][1], abs=MARGIN_TOLERANCE)
     assert run.figures["unity_gain_mhz"] == pytest.approx(expected[unity_case][0] / 1e6, rel=UNITY_TOLERANCE)
-    assert worst_cases(run.log) == (margin_case, unity_case)
+    assert run.figures["unity_midramp_mhz"] == pytest.approx(expected[midramp_case][0] / 1e6, rel=UNITY_TOLERANCE)
+    assert worst_cases(run.log) == (margin_case, unity_case, midramp_case)
 
 
 # closed-loop response
@@ -242,6 +253,21 @@ def test_closed_loop_file(tmp_path, params):
     assert data[0, 1] == pytest.approx(1.0714, abs=1e-4)
     response = data[:, 1] + 1j * data[:, 2]
     assert np.abs(response - closed_loop(freq, params)).max() < 1e-4
+
+
+@pytest.mark.parametrize("params", [PLAIN, WORST_LATE], ids=["plain", "output_pole"])
+def test_supply_feedthrough(tmp_path, params):
+    # 10 kohm from VPA, against the closed loop's output admittance at 1 MHz
+    params = params | {"vpa_r": 10e3}
+    run = simulate(tmp_path, params)
+    vramp, load, decoupling, vpa = CLOSED_LOOP_CASE
+    case = Case("closed", vramp, load, decoupling, vpa)
+    first_pole = 3 * params["unity"] / params["dc_gain"]
+    gain, pole = scales(case, params)
+    forward = params["dc_gain"] * gain / ((1 + 1j * 1e6 / first_pole) * (1 + 1j * 1e6 / (pole * params["pole"])))
+    node = load_admittance(1e6, case, params) + 1 / params["rout"]
+    expected = (1 / params["vpa_r"]) / (node + forward / (3 * params["rout"]))
+    assert run.figures["vpd_vpa_1mhz_db"] == pytest.approx(20 * math.log10(abs(expected)), abs=0.01)
 
 
 def test_closed_loop_sign(plain):

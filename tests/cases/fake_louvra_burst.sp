@@ -3,14 +3,16 @@
 .subckt louvra RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS
 RIN RFIN VSS 50
 RVRAMP VRAMP VSS 700k
-VVPD VPD VSS {vpd_dc}
+* VPD discharges in a straight line after EN falls, and comes back once it rises
+VVPD VPD VSS PWL(0 {vpd_dc} 1310n {vpd_dc} {discharged} 0 1730n 0 1760n {vpd_dc})
 ROUT RFOUT VSS 50
 IDVDD DVDD VSS 1m
 
 * VPA current, ramped slowly so that the host's supply network does not ring
-* running 10 mA, a ramp across the idle window at 1000 ns and across the off window at 1380 ns
+* running 10 mA, a ramp across the idle window at 1000 ns, and steady at off_level from 1340 ns
+* until the carrier stops
 IVPA VPA VSS PWL(0 10m 600n 10m 650n {idle_start} 1000n {idle_start} 1020n {idle_end} 1060n 10m
-+ 1300n 10m 1340n {off_start} 1380n {off_start} 1400n {off_end} 1440n 10m)
++ 1300n 10m 1340n {off_level} 1690n {off_level} 1740n 10m)
 
 * thick drain, a pulse to its peak at 700 ns
 VDRAIN drain VSS PWL(0 {vpa} 690n {vpa} 700n {drain_peak} 710n {vpa} 800n {vpa} 805n -0.4 810n {vpa})

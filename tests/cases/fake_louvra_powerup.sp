@@ -4,13 +4,14 @@
 RIN RFIN VSS 50
 RVRAMP VRAMP VSS 700k
 
-* VPD, a pulse to its peak while DVDD is absent
-VVPD VPD VSS PWL(0 0 40n 0 50n {vpd_peak} 60n 0)
+* VPD, a pulse to its peak while DVDD is absent, then up to its running level by 700 ns
+VVPD VPD VPD_RUN PWL(0 0 40n 0 50n {vpd_peak} 60n 0)
+VRUN VPD_RUN VSS PWL(0 0 300n 0 700n {vpd_run})
 ROUT RFOUT VSS 50
 IDVDD DVDD VSS 1m
 
-* VPA current, 3 mA while DVDD ramps, a ramp across the idle window at 470 ns, 10 mA with the carrier
-IVPA VPA VSS PWL(0 3m 190n 3m 240n {idle_start} 470n {idle_start} 490n {idle_end} 510n 10m)
+* VPA current, 3 mA while DVDD ramps, a ramp across the idle window at 880 ns, 10 mA with the carrier
+IVPA VPA VSS PWL(0 3m 190n 3m 240n {idle_start} 880n {idle_start} 900n {idle_end} 920n 10m)
 
 * thick drain, a pulse to its peak at 40 ns
 VDRAIN drain VSS PWL(0 {vpa} 35n {vpa} 40n {drain_peak} 45n {vpa})

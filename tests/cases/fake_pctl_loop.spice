@@ -31,9 +31,10 @@ BPOLE VSS N2 I = {pole_gm}
 + * (v(N1) - v(N2))
 C2 N2 VSS 1p
 
-* output
+* output, and a resistance from VPA that feeds the supply through to VPD
 EDRV DRV VSS N2 VSS 1
 ROUT DRV VPD {rout}
+RVPA VPA VPD {vpa_r}
 
 * divider tap, 2 VPD/3 behind 100 kohm into 100 kohm at FBIN
 * The load at FBIN halves the tap, so the voltage return ratio alone reads 2T + 1.

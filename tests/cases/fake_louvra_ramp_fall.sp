@@ -1,4 +1,4 @@
-* Ideal stand-in for louvra in bench/ramp.sp
+* Ideal stand-in for louvra in bench/ramp_fall.sp
 
 .subckt louvra RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD VSS
 RIN RFIN VSS 50
@@ -6,16 +6,14 @@ RVRAMP VRAMP VSS 700k
 IVPA VPA VSS 10m
 IDVDD DVDD VSS 1m
 
-* VPD tracks the VRAMP pin, with an overshoot after the ramp, an error in the settling
-* window and a dip while VPA steps, each flat for 10 ns so that whole cycles see it
-VERR err VSS PWL(0 0 1580n 0 1590n {overshoot} 1600n {overshoot} 1610n 0
-+ 2020n 0 2030n {settle_error} 2040n {settle_error} 2050n 0
-+ 2380n 0 2390n {step_error} 2400n {step_error} 2410n 0)
-BVPD VPD VSS V = 1.07*v(vramp, vss) + v(err, vss)
+* VPD tracks the VRAMP pin down to no less than a floor
+BVPD VPD VSS V = max(1.07*v(vramp, vss), {vpd_floor})
 
-* output envelope in proportion to VPD, with a dip on the rising ramp
-VDIP dip VSS PWL(0 0 990n 0 1000n {dip} 1010n 0)
-BOUT RFOUT VSS V = ({amplitude}*v(vpd, vss)/1.6 + v(dip, vss)) * sin(2*pi*915e6*time + 0.3)
+* output envelope in proportion to VPD after a first-order lag, with a dip on the ramp
+RLAG VPD lagged 1k
+CLAG lagged VSS {lag/1k}
+VDIP dip VSS PWL(0 0 890n 0 900n {dip} 910n 0)
+BOUT RFOUT VSS V = ({amplitude}*v(lagged, vss)/1.6 + v(dip, vss)) * sin(2*pi*915e6*time + 0.3)
 
 * thick drain, a pulse to its peak at 700 ns
 VDRAIN drain VSS PWL(0 {vpa} 690n {vpa} 700n {drain_peak} 710n {vpa})
