@@ -30,8 +30,13 @@ VP1 PSET1 0 {vdd}
 
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
+* largest time step, 10 ps since one run at tt gave the same figures as 5 ps
+* (design notes, "Regulated runs shortened")
+.param max_step=10p
+.csparam max_step={max_step}
+
 .control
-tran 10p 2100n 0 5p
+tran 10p 2100n 0 $&max_step
 if length(time) < 100
   echo "burst: transient did not complete"
   quit 1
@@ -61,17 +66,20 @@ let thin_drain_peak_v = vecmax(mids) + 0*(peak_xum0 + peak_xua0 + peak_xua1 + pe
 let c0_swing = abs(v(xdut.drain) - v(xdut.xnet.ser) - v(vpd))
 let c0_mim_peak_v = vecmax(v(vpd)) + vecmax(c0_swing)/3
 
-* VPA current at the end of the long gap, and with EN low over 20 ns from where VPD has
-* discharged below 50 mV. The window must end before the carrier stops at 1700 ns.
+* VPA current at the end of the long gap, and with EN low over the 20 ns before the carrier
+* stops at 1700 ns. The discharge's currents (the Miller capacitor and the pass gate charging
+* to VPA) take some 300 ns to die away after VPD is below 50 mV, so the window sits at the end
+* of the EN-low stretch, and VPD must have discharged below 50 mV before it starts.
 let ivpa = i(vivpa)
 meas tran idle_a avg ivpa from=1000n to=1020n
+* a failed measure keeps the placeholder, which fails the check
+let discharged = 1
 meas tran discharged when v(vpd)=0.05 fall=1 td=1300.7n
-let off_end = discharged + 20n
-if off_end > 1700n
-  echo "burst: VPD is still above 50 mV at 1680 ns"
+if discharged gt 1660n
+  echo "burst: VPD is still above 50 mV at 1660 ns"
   quit 1
 end
-meas tran off_a avg ivpa from=$&discharged to=$&off_end
+meas tran off_a avg ivpa from=1660n to=1680n
 meas tran discharge_c integ ivpa from=1300.7n to=$&discharged
 let idle_vpa_ua = idle_a*1e6
 let off_vpa_ua = off_a*1e6

@@ -29,6 +29,11 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .save v(rfout) v(vpd) v(vpa)
 
+* largest time step, kept at 5 ps for the cycle count's edges (design notes, "Regulated runs
+* shortened")
+.param max_step=5p
+.csparam max_step={max_step}
+
 .control
 let period = 1/915e6
 
@@ -50,7 +55,7 @@ foreach supply 1.8 2.1 2.4
   alter vvpa dc = $supply
   * A transient that stops before t0 leaves an empty plot, so the end time is kept in const.
   let const.last = 0
-  tran 1p $&t2 $&t0 5p
+  tran 1p $&t2 $&t0 $&max_step
   let const.last = time[length(time) - 1]
   if const.last ge t2 - 1p
     let w0 = 2*pi*915e6

@@ -30,6 +30,11 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 * sets it, so the operating point starts from the set state.
 .nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0
 
+* largest time step, kept at 5 ps for the cycle count's edges (design notes, "Regulated runs
+* shortened")
+.param max_step=5p
+.csparam max_step={max_step}
+
 .control
 let period = 1/915e6
 
@@ -41,7 +46,7 @@ setplot const
 let t2 = 120n + op1.regulating*regulate_time
 let t1 = t2 - 16*period
 let t0 = t1 - period
-tran 1p $&t2 $&t0 5p
+tran 1p $&t2 $&t0 $&max_step
 if length(time) < 100
   echo "pa: transient did not complete"
   quit 1

@@ -25,8 +25,12 @@ RP1 DVDD PSET1 200
 
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
+* largest time step
+.param max_step=5p
+.csparam max_step={max_step}
+
 .control
-tran 10p 1000n 0 5p
+tran 10p 1000n 0 $&max_step
 if length(time) < 100
   echo "powerup: transient did not complete"
   quit 1
@@ -63,7 +67,7 @@ meas tran pf_final find pf_vgs at=880n
 let pf_off = abs(pf_vgs - pf_final)
 let range_low = min(1.71, 0.98*vdd_level)
 meas tran dvdd_in_range when v(dvdd)=$&range_low rise=1
-meas tran pf_last when pf_off=2m fall=LAST
+meas tran pf_last when pf_off=2m fall=LAST from=0 to=880n
 let bias_start_ns = (pf_last - dvdd_in_range)*1e9
 
 * VPD when the carrier arrives, against the loop's target

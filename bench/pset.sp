@@ -36,6 +36,10 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 * latch set, as in the pa testbench
 .nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0
 
+* largest time step
+.param max_step=5p
+.csparam max_step={max_step}
+
 .control
 * step times, the same as in VPSET
 let period = 1/915e6
@@ -43,7 +47,7 @@ let t0 = 60n
 let gap = 10.125*period
 let tsteady = t0 - 10*period
 let tend = t0 + 8*gap
-tran 1p $&tend $&tsteady 5p
+tran 1p $&tend $&tsteady $&max_step
 if length(time) < 100
   echo "pset: transient did not complete"
   quit 1

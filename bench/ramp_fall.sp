@@ -5,7 +5,7 @@ Louvra ramped burst, fall: VPD and the output envelope through a raised-cosine V
 * loop takes up the stage's current and VPD is held by 550 ns. VRAMP falls as a 1 us raised
 * cosine from 600 ns, and the envelope left is its mean over the last 50 ns. VPD's held value is
 * its mean over the 50 ns before the fall. The largest time step is 10 ps, about 110 points a
-* carrier cycle (design notes: the ramp benches' time step).
+* carrier cycle (design notes, "Ramp testbenches: halves and time step").
 .param fall_start=600n ramp_time=1u stop_time=1.65u max_step=10p
 .csparam fall_start={fall_start}
 .csparam ramp_time={ramp_time}

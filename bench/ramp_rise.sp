@@ -4,7 +4,7 @@ Louvra ramped burst, rise: VPD and the output envelope through a raised-cosine V
 * EN rises at 20 ns with VRAMP at 0 and the carrier on; VRAMP rises as a 1 us raised cosine
 * from 400 ns and is held. VPD's held value is its mean over the last 50 ns, and settling is
 * judged from 500 ns after the ramp to the end. The largest time step is 10 ps, about 110
-* points a carrier cycle (design notes: the ramp benches' time step).
+* points a carrier cycle (design notes, "Ramp testbenches: halves and time step").
 .param rise_start=400n ramp_time=1u stop_time=2.1u max_step=10p
 .csparam rise_start={rise_start}
 .csparam ramp_time={ramp_time}

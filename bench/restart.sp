@@ -32,6 +32,10 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .save v(rfout) v(vpd) v(dvdd) v(xdut.vcas)
 
+* largest time step
+.param max_step=5p
+.csparam max_step={max_step}
+
 .control
 let period = 1/915e6
 
@@ -39,7 +43,7 @@ let period = 1/915e6
 let t1 = enable_time + 540n
 let t2 = t1 + 16*period
 let last = 0
-tran 10p $&t2 0 5p
+tran 10p $&t2 0 $&max_step
 let const.last = time[length(time) - 1]
 if const.last lt t2 - 1p
   echo "restart: transient stopped at $&const.last s"

@@ -239,3 +239,57 @@ findings keep the plan's numbering.
      - A thick NMOS pulls VPD to VSS while EN is low or DVDD is absent, and turns on only after
        the pass device is off.
      - restart: restart_vpd, restart_output; powerup: powerup_vpd
+
+Review of the loop's second cut
+-------------------------------
+
+The budgets of the loop's second cut were reviewed by hand arithmetic from the plan and the
+first cut's measured figures, before the second cut was designed. The findings keep the
+plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - 16
+     - A keep-alive sink on VPD carries nothing at VRAMP 0, where VPD already meets its
+       target of 0 V. PG stays at VPA, so every ramp starts 260 ns to 350 ns late and jumps.
+     - S
+     - While EN is high a foot current clamps PG from above at the gate voltage of a replica
+       of the pass device, and a sink of about 2 uA on VPD takes the pass device's current at
+       the clamp. The clamp runs short of headroom at VPA 1.8 V (design notes).
+     - line: line_ramp_slope_rise, line_ramp_lag_rise, foot_settle and their rows at VPA
+       1.8 V; ramp_rise: ramp_slope_rise, ramp_lag_rise; pa: feedthrough; burst:
+       idle_supply_current
+   * - 17
+     - The pass device cannot sink. At 760 ohm with 1 nF, VPD leaves the falling ramp at 85%
+       of its held value, and 32% of the envelope is left when the fall ends.
+     - S
+     - A pair of its own drives a sink on VPD once VPD is about 15 mV above its target, with
+       EN high. It is a separate thick NMOS beside the discharge device, so that the off
+       sequence keeps its own timing.
+     - line: line_ramp_fall, line_ramp_slope_fall, line_ramp_lag_fall (760 ohm, 1 nF);
+       ramp_fall: ramp_fall, ramp_slope_fall, ramp_lag_fall; planted fault
+       pctl_sink_tied_off
+   * - 18
+     - With the Miller capacitor ending on PG, a VPA slope leaves an error of about the slope
+       over the loop's bandwidth, 50.6 mV at ss_hot on the first cut against 20 mV.
+     - S
+     - The Miller capacitor still ends on PG, behind 1.6 kohm. The gate drive's current now
+       grows with the error, and the unity gain is 1.2 MHz or more, which holds a 0.2 V step
+       in 500 ns to 13.7 mV to 17.6 mV. VPD over VPA at 1 MHz is -5.2 dB (ss_hot) to
+       -10.9 dB (ff_cold).
+     - line: vpa_step; loop: vpd_vpa_1mhz_db, loop_phase_margin
+   * - 19
+     - A bias path low-passed well below crossover lags the ramp, and gain that follows the
+       load halves at mid-rise, so the unity gain falls to 0.2 MHz to 0.45 MHz there.
+     - S
+     - The second stage is a balanced pair whose tail follows the replica, with no path from
+       PG back to PG through the bias. The reference settles within 100 ns of EN.
+     - loop: loop_unity_gain_mid (VRAMP 0.75 V, code 11), also at the crossings; line:
+       bias_settle, line_ramp_lag_rise

@@ -141,14 +141,16 @@ XBU Y ZU VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=1
 
 * fall sink on VPD
 * The pass device cannot sink, so with 760 ohm and 1 nF VPD would fall with a 760 ns time
-* constant. A pair of its own drives a sink once VPD is more than about 15 mV above its target.
-* Its gain is kept low, because it acts on VPD directly and not through the Miller capacitor.
+* constant. A pair of its own drives a sink once VPD is some tens of millivolts above its
+* target. Its gain is kept low, because it acts on VPD directly and not through the Miller
+* capacitor. The threshold (XFTZ) sits above the loop's error with no carrier, where a third
+* of it let the sink and the pass device run together, drawing 17 uA to 46 uA from VPA.
 XTFS TFS PF DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFSA ZF O2 TFS DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFSB NFB O1 TFS DVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNFB NFB NFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNFM ZF NFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFTZ ZF NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFTZ ZF NF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRF ZF ZF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFA FP ZF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * regular Vt, because the leakage of a low-Vt mirror here, times 30, showed in the idle current

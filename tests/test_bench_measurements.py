@@ -302,6 +302,13 @@ def test_burst_late_discharge(tmp_path):
     assert_no_figure(run, ["off_vpa_ua", "discharge_ns", "discharge_vpa_nc"])
 
 
+def test_burst_never_discharged(tmp_path):
+    params = BURST | dict(zip(UNITS, [1.62] + LOWER_PEAKS))
+    fake = fake_text("burst", replace=("PWL(0 {vpd_dc} 1310n {vpd_dc} {discharged} 0 1730n 0 1760n {vpd_dc})", "{vpd_dc}"))
+    run = simulate("burst", fake, {name: number(value) for name, value in params.items()}, tmp_path)
+    assert_no_figure(run, ["off_vpa_ua", "discharge_ns", "discharge_vpa_nc"])
+
+
 def test_burst_without_series_node(tmp_path):
     fake = fake_text("burst", replace=("BSER ser VSS", "BSER sum VSS"))
     run = burst_run(tmp_path, [1.62] + LOWER_PEAKS, fake)

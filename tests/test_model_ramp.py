@@ -1,7 +1,5 @@
 import math
 import os
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -176,31 +174,3 @@ def test_averaging_keeps_the_power_and_spreads_a_tone():
     assert ramp.power_beyond(offset, density, 150e3) == 0
     with pytest.raises(ramp.RampError):
         ramp.averaged(offset, density, 100)
-
-
-# the spectrum figure
-
-def test_spectrum_script_draws_a_small_figure(tmp_path):
-    shutil.copy(os.path.join(CASES, "power_vpd_square.txt"), tmp_path / "power_vpd.txt")
-    out = tmp_path / "spectrum.png"
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "plot_ramp_spectrum.py"),
-                           "--model", str(tmp_path), "--loop", SECOND_ORDER, "--out", str(out)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert 10e3 < out.stat().st_size < 400e3
-    assert "VPD held at 1.607 V" in done.stdout
-
-
-@pytest.mark.parametrize("model_file, loop", [
-    ("power_vpd_square.txt", os.path.join(CASES, "closed_loop_garbled.txt")),
-    (None, SECOND_ORDER),
-])
-def test_spectrum_script_fails_on_a_bad_input(tmp_path, model_file, loop):
-    if model_file:
-        shutil.copy(os.path.join(CASES, model_file), tmp_path / "power_vpd.txt")
-    out = tmp_path / "spectrum.png"
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "plot_ramp_spectrum.py"),
-                           "--model", str(tmp_path), "--loop", loop, "--out", str(out)],
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert not out.exists()

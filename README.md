@@ -50,16 +50,16 @@ With VRAMP at DVDD, every locked row of the specification holds at every corner 
 
 ## Use
 
-`make layout` draws the switch core with Magic from layout/louvra_core.tcl and extracts it into build/layout, and the simulation targets build it first (`make datasheet-plots` only checks that it is there). `make sim` runs the pa testbench at tt and prints its figures. `make test` runs what CI runs: the pytest tests, the layout, `signoff run` on every configuration in signoff/ and the pending list. `make loop-plots` runs the loop, ramp and model testbenches at tt and draws the loop gain, the ramped burst and the burst spectrum estimate.
+`make layout` draws the switch core with Magic from layout/louvra_core.tcl and extracts it into build/layout, and the simulation targets build it first (`make datasheet-plots` only checks that it is there). `make sim` runs the pa testbench once at tt (code 11, VRAMP at DVDD, VPA 1.8 V) and prints its figures in about a minute, and `make pa-rows` runs every point of the pa rows. `make test` runs what CI runs: the pytest tests, the layout, `signoff run` on every configuration in signoff/ and the pending list. `make loop-plots` runs the loop, line, ramp and model testbenches at tt and draws the loop gain, the ramped burst and the burst spectrum.
 
 | Target | What it runs |
 |---|---|
-| `make pa`, `burst`, `startup`, `stability`, `powerup`, `pset`, `flat`, `ramp`, `restart`, `loop`, `network`, `model` | one testbench at `CORNER` (tt by default) |
+| `make burst`, `startup`, `stability`, `powerup`, `pset`, `flat`, `ramp_rise`, `ramp_fall`, `restart`, `loop`, `line`, `track`, `drive`, `network`, `model` | one testbench at `CORNER` (tt by default) |
 | `make core` | the core's own testbench |
 | `make mismatch` | 30 fixed-seed mismatch samples, too long for CI |
 | `make loadpull` | the transistor load sweep for the chart at tt |
 | `make model-plots` | the model bench at every corner, then the design chart and the model-against-transistor figure in doc/ |
-| `make datasheet-plots` | the pa testbench over VPA and the power codes, then the datasheet's waveform, supply, code and spectrum figures in doc/ |
+| `make datasheet-plots` | the pa testbench over VPA, VRAMP and the power codes, then the datasheet's waveform, supply, VRAMP, code and spectrum figures in doc/ |
 | `make layout-plot` | the layout picture in doc/, which needs KLayout's Python module in `PYTHON_EXE` |
 
 The Class E model is the Python package model/. `python3 -m model.chart PARAMETERS --run NAME --out PNG` draws the design chart from the parameters.json that a model bench run leaves in its folder, and `python3 -m model.noise` runs the noise estimate on its own.
@@ -68,5 +68,6 @@ The Class E model is the Python package model/. `python3 -m model.chart PARAMETE
 |---|---|---|
 | signoff/louvra.toml | models | every row of the specification and the project's own, on the schematics with the drawn core extracted, the model bench and the network's S-parameters |
 | signoff/louvra_core.toml | analog | the drawn core alone: DRC, LVS, extraction, on-resistance and drain capacitance |
+| signoff/louvra_crossings.toml | models | the power-control loop alone at the four crossings of the specification's ranges, as corners of their own |
 
 The required tools are ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, scikit-rf and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

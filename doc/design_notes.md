@@ -24,7 +24,7 @@ The highest power with the drain never negative is 27.7 mW at 60 ohm and 20 degr
 The first fundamental load sweep fed the drain through an ideal 4 uH choke. The choke current was still rising after 60 ns, so power and efficiency were those of a transient. The cause was the choke's L/R time constant of several hundred nanoseconds. The sweep now uses the network's own 100 nH choke with its Q-20 parallel loss, and the choke's reactance is taken out of Z_net when the fixture's series branch is set.
 
 ## The maximum-power point overran the supply-power limit
-The chart's point of highest output power (|Z1| of 60 ohm to 75 ohm) gave 28 mW at the drain plane. A network built for |Z1| = 130 ohm at 20 degrees still gave 12.5 dBm and 49.9 mW of supply power at VPA 2.4 V, at the edge of the 50 mW limit. The switch is larger than the power needs, because it is sized for on-resistance at ss_hot. We therefore moved along the chart to |Z1| = 175 ohm at 20 degrees, which gives 77% switch efficiency at 16.6 mW in the sweep and 40.5 mW of supply power at 2.4 V in the pa bench.
+The chart's point of highest output power (|Z1| of 60 ohm to 75 ohm) gave 28 mW at the drain plane. A network built for |Z1| = 130 ohm at 20 degrees still gave 12.5 dBm and 49.9 mW of supply power at VPA 2.4 V, at the edge of the 50 mW limit. The switch is larger than the power needs, because it is sized for on-resistance at ss_hot. The design point was therefore moved along the chart to |Z1| = 175 ohm at 20 degrees, which gives 77% switch efficiency at 16.6 mW in the sweep and 40.5 mW of supply power at 2.4 V in the pa bench.
 
 ## Low output power at ss_cold
 An early pa run gave 8.9 dBm at ss_cold. The switch gate was high for only about 40% of the cycle, because the buffer's skewed squaring stage shortened the high time, and more so at the slow corner. The buffer now has two alternately skewed inverters after the squaring stage, which restore the duty cycle to between 47.8% and 51.7% at every corner.
@@ -72,7 +72,7 @@ Each block's benches were run once outside CI at four crossings of the specifica
 Power and efficiency are at VPA 1.8 V, and the drain peaks are over the whole burst at VPA 2.4 V. The runs were `signoff sim` of the startup, stability, pa and burst benches in a scratch copy whose corner list held only the crossing, so they are not repeated by CI.
 
 ## Crossing corners on the extracted core
-We ran the pa and burst testbenches again at the same four crossings, this time on the drawn core as extracted by `make layout` (build/layout/louvra_core_pex.spice, capacitance only). Each crossing was a scratch copy of signoff/louvra.toml whose corner list held only that crossing and which left out the rows held to tt, run as `signoff sim CONFIG pa burst --samples 0 -j 3`. These runs are not part of CI. Every row held at every crossing.
+The pa and burst testbenches were run again at the same four crossings, this time on the drawn core as extracted by `make layout` (build/layout/louvra_core_pex.spice, capacitance only). Each crossing was a scratch copy of signoff/louvra.toml whose corner list held only that crossing and which left out the rows held to tt, run as `signoff sim CONFIG pa burst --samples 0 -j 3`. These runs are not part of CI. Every row held at every crossing.
 
 | Crossing | pout (dBm) | drain eff. (%) | total eff. (%) | thick peak (V) | thin peak (V) | C0 MIM peak (V) |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ We ran the pa and burst testbenches again at the same four crossings, this time 
 
 As before, power and efficiency are at VPA 1.8 V, and the peaks are over the whole burst at VPA 2.4 V. No cycle slipped, both harmonics stayed at -41.6 dBc or lower, and the VPA current was at most 0.10 uA idle and 0.036 uA with EN low. The smallest margin is on the thin drain at ff, -40 C, which reached 1.62 V against 1.98 V.
 
-The schematic table above predates later changes to the testbenches and the schematic core, so we also ran the schematic core at the same crossings with the present testbenches (`--schematic`). The burst testbench now probes the thin drains by their extracted names (xdut.xcore.xum0_mid), so that run used a scratch copy of it that probes the schematic nodes (xdut.xcore.xum0.mid). Against it, the extracted core gives 0.14 dB to 0.30 dB less power and 1.8 to 3.9 points more drain efficiency. The thick drain peaks are 0.56 V to 0.93 V lower on the extracted core (the schematic reaches 9.09 V at ff, -40 C), and the thin drain peaks are 0.10 V to 0.43 V higher. One pa run takes about 28 s of CPU time on the extracted core, and one burst run 7 to 8.5 minutes.
+The schematic table above predates later changes to the testbenches and the schematic core, so the schematic core was also run at the same crossings with the present testbenches (`--schematic`). The burst testbench now probes the thin drains by their extracted names (xdut.xcore.xum0_mid), so that run used a scratch copy of it that probes the schematic nodes (xdut.xcore.xum0.mid). Against it, the extracted core gives 0.14 dB to 0.30 dB less power and 1.8 to 3.9 points more drain efficiency. The thick drain peaks are 0.56 V to 0.93 V lower on the extracted core (the schematic reaches 9.09 V at ff, -40 C), and the thin drain peaks are 0.10 V to 0.43 V higher. One pa run takes about 28 s of CPU time on the extracted core, and one burst run 7 to 8.5 minutes.
 
 ## Testbench measurements that known-answer tests caught
 The measurements in the testbenches are checked by pytest on fake circuits of ideal sources with known answers (tests/test_bench_measurements.py, tests/test_buffer_measurements.py). Three were wrong and have been mended.
@@ -111,7 +111,7 @@ No testbench moved PSET while EN was high, although a step from 11 to 00 leaves 
 A scratch copy at tt that wrote the waveforms shows where the peaks come from. The step down raises the drain in the first cycles after it, by 0.07 V at tt and up to 0.27 V at ss_hot. The step back is the worse one, and its peak comes 4 ns to 5 ns after the step, when the choke and tank current overshoot on their way back to the code 11 level, so it depends little on the carrier phase (7.58 V to 7.79 V over the four phases). The thin drains stay where the cascode holds them. PSET may therefore change at any time, and the pins need no latch. One run takes about 35 s of CPU time for 148 ns.
 
 ## Supply decoupling at the pins
-The testbenches had 200 pF on DVDD and 1 nF on VPA right at the pins, which the macro does not contain. We ran the pa testbench at tt and VPA 2.4 V from a scratch copy with smaller capacitors, each behind a lead inductance to the pin, and with the ripple at the pins added to the figures.
+The testbenches had 200 pF on DVDD and 1 nF on VPA right at the pins, which the macro does not contain. The pa testbench was run at tt and VPA 2.4 V from a scratch copy with smaller capacitors, each behind a lead inductance to the pin, and with the ripple at the pins added to the figures.
 
 | DVDD decoupling | VPA decoupling | DVDD ripple (mV p-p) | VPA ripple (mV p-p) | pout (dBm) | drain eff. (%) | total eff. (%) |
 |---|---|---|---|---|---|---|
@@ -122,14 +122,14 @@ The testbenches had 200 pF on DVDD and 1 nF on VPA right at the pins, which the 
 | 30 pF behind 0.3 nH | 50 pF behind 0.3 nH | 233 | 81 | 13.88 | 65.76 | 60.44 |
 | 100 pF behind 0.6 nH | 200 pF behind 0.6 nH | 199 | 35 | 13.85 | 65.80 | 60.49 |
 
-The figures hardly move, and no cycle slipped. What changes is the DVDD ringing, which the lead inductance sets (the last stages draw their current in 50 ps edges), and which grows again when the bond wire resonates with the capacitor near the carrier (1 nH with 30 pF). Behind 0.6 nH DVDD reached 1.89 V at tt, which at ff_cold would take the thin devices past 1.98 V. We therefore set the minimum at 100 pF on DVDD and 200 pF on VPA, each within 0.3 nH of its pin, and the testbenches now model exactly that through one shared file of supply lines. At ff_cold and VPA 2.4 V the DVDD pin then rings by 164 mV peak to peak, up to 1.94 V.
+The figures hardly move, and no cycle slipped. What changes is the DVDD ringing, which the lead inductance sets (the last stages draw their current in 50 ps edges), and which grows again when the bond wire resonates with the capacitor near the carrier (1 nH with 30 pF). Behind 0.6 nH DVDD reached 1.89 V at tt, which at ff_cold would take the thin devices past 1.98 V. The minimum is therefore set at 100 pF on DVDD and 200 pF on VPA, each within 0.3 nH of its pin, and the testbenches now model exactly that through one shared file of supply lines. At ff_cold and VPA 2.4 V the DVDD pin then rings by 164 mV peak to peak, up to 1.94 V.
 
 `signoff sim signoff/louvra.toml pa --corner tt,ss_hot,ss_cold,ff_cold` with the minimum held every locked pa row: 11.09 dBm (ss_hot) to 11.99 dBm, 11.49 dBm at tt, no slips, drain efficiency 60.6% (ss_hot) to 69.4%, total efficiency 53.3% to 59.9%, supply power at most 43.6 mW (ff_cold, VPA 2.4 V) and 40.4 mW at tt, H2 -40.5 dBc (ff_cold) or lower and H3 -44.6 dBc (ss_cold) or lower. The power codes at tt gave 3.06, 9.72 and 11.00 dBm. `signoff sim signoff/louvra.toml burst powerup --corner tt,ss_hot,ss_cold,ff_cold --samples 0` held every stress and current row as well: the thick drain peaked at 8.89 V over a burst and 8.43 V at power-up (ff_cold), the thin drain at 1.21 V (tt) and 1.13 V, one C0 MIM at 4.19 V (ff_cold, up from 4.13 V), and the VPA current was 0.11 uA idle and 0.021 uA with EN low. The mismatch samples were not rerun.
 
 ## VCAS dip and enable ramp
 The pa testbench prints VCAS at its lowest over the window against DVDD. With the minimum decoupling at VPA 2.4 V it is 0.923 DVDD at tt, 0.927 at ss_hot, 0.929 at ss_cold and 0.920 at ff_cold, so VCAS does dip to about 0.92 DVDD while the switch conducts. Its mean stays at 0.959 DVDD.
 
-For the ramp we ran the EN rise of the burst testbench from a scratch deck at VPA 2.4 V for 900 ns, once without a carrier at every corner and once with it at tt and ss_hot, and took the times from ENI rising. ENI rose 0.4 ns after EN.
+For the ramp the EN rise of the burst testbench was run from a scratch deck at VPA 2.4 V for 900 ns, once without a carrier at every corner and once with it at tt and ss_hot, with the times taken from ENI rising. ENI rose 0.4 ns after EN.
 
 | Corner | tau (63%) | VCAS at 0.90 DVDD | VCAS at 0.95 DVDD | RFOUT within 1 dB | RFOUT within 0.2 dB |
 |---|---|---|---|---|---|
@@ -141,7 +141,7 @@ For the ramp we ran the EN rise of the burst testbench from a scratch deck at VP
 VCAS takes about 410 ns at tt and about 520 ns at the high resistor and capacitor corners to reach 0.95 DVDD, some 10% longer than the earlier estimate of 370 ns and 480 ns. Because VCAS settles only 0.9% above 0.95 DVDD, that time is 4.7 tau and moves a lot with the final value. With the carrier, the cycle average of VCAS reaches 0.95 DVDD at 421 ns at tt and 531 ns at ss_hot, while its ripple peaks touch it at 261 ns and 352 ns. The output power is the better measure of the ramp. It comes within 1 dB of its final value after about 2 tau, and the datasheet gives the table.
 
 ## Reverse conduction in disabled slices
-In codes 01, 10 and 00 the thin devices of a disabled slice are off, and their MID node floats near VCAS minus a threshold. When the drain dips below it, the thick device conducts in reverse and discharges MID, which it recharges from the drain on the next rise. We measured the cost at tt and VPA 1.8 V with the pa testbench on a scratch copy of the core that has a 0 V source in each unit's drain lead, taking the mean of v(drain) times that current over the 16 cycles. A second scratch copy tied the thick gates of the disabled units to VSS, which removes the reverse conduction and shows what it costs in efficiency.
+In codes 01, 10 and 00 the thin devices of a disabled slice are off, and their MID node floats near VCAS minus a threshold. When the drain dips below it, the thick device conducts in reverse and discharges MID, which it recharges from the drain on the next rise. The cost was measured at tt and VPA 1.8 V with the pa testbench on a scratch copy of the core that has a 0 V source in each unit's drain lead, taking the mean of v(drain) times that current over the 16 cycles. A second scratch copy tied the thick gates of the disabled units to VSS, which removes the reverse conduction and shows what it costs in efficiency.
 
 | Code | disabled units | power in each (uW) | in all (uW) | share of VPA power | drain eff. (%) | with disabled thick gates on VSS (%) |
 |---|---|---|---|---|---|---|
@@ -149,7 +149,7 @@ In codes 01, 10 and 00 the thin devices of a disabled slice are off, and their M
 | 01 | 4 | 141 | 564 | 3.3% | 54.8 | 57.7 |
 | 10 | 2 | 190 | 380 | 1.9% | 62.4 | 64.1 |
 
-In code 01 the MID of a disabled unit swings from 0.31 V to 0.91 V every cycle. In code 00 the drain only falls to 0.88 V, just below MID at about 1.02 V, so almost nothing flows. The loss costs 2.9 points of drain efficiency at code 01 and 1.7 points at code 10 (the output power moves by 0.13 dB and 0.03 dB). No row is at risk, because the efficiency rows are at code 11 and the power-code rows already include the loss. Removing it would take a VCAS per slice that is pulled low while the slice is disabled, which we leave for a later revision.
+In code 01 the MID of a disabled unit swings from 0.31 V to 0.91 V every cycle. In code 00 the drain only falls to 0.88 V, just below MID at about 1.02 V, so almost nothing flows. The loss costs 2.9 points of drain efficiency at code 01 and 1.7 points at code 10 (the output power moves by 0.13 dB and 0.03 dB). No row is at risk, because the efficiency rows are at code 11 and the power-code rows already include the loss. Removing it would take a VCAS per slice that is pulled low while the slice is disabled, which is left for a later revision.
 
 ## The drawn core
 The core is drawn by layout/louvra_core.tcl from the kit's device generators, and `make layout` builds it into build/layout. Each of the seven units is a column 10.8 um wide: the last stage (the clamp PMOS, the PMOS and the NMOS of the inverter, side by side) at the bottom, the thin switch above it, and the thick cascode on top. The thin drains and the cascode's sources meet on one m2 strap, which bridges the 5.5 um between the two devices' vias. Every device sits in its own generated guard ring, and the rings of the thin and thick devices are joined in li and tied to the VSS plate. The drive lines, EN and DVDD run under the row on m3, and each unit's drive stub reaches its own line through one via2. VCAS runs on m3 between the thin and the thick devices. The drain bus is m3, m4 and m5 stacked over the cascodes' drains, and the VSS plate is m3 and m4 over the last stages and the thin sources. The sizes of both follow the switch current at VPA 2.4 V (14.2 mA on average, about 22 mA RMS and 41 mA peak), against the current densities that the kit maintainers estimate (0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4, 2.3 mA/um for met5), because SkyWater publishes none. The drain bus carries 43 mA and the VSS plate 30 mA by that measure. The row is 77.6 um by 44.4 um, 3444 um² in all.
@@ -207,7 +207,7 @@ The model bench first swept the core's drain and gate together with VCAS from th
 The chart's first optimum was the highest fundamental power with the drain never negative, which the chapter uses. Here it ran to the smallest |Z1| of every sweep, because the switch can carry more current than the power needs, as the earlier sweep found. The chart is now read for the best drain-plane efficiency at the 17 mW that the drain must deliver. On the extracted core's parameters at tt the model puts that at 160 ohm and 40 degrees, 87.5% against 85.2% at the design point, with the drain peak at 6.23 V against 5.50 V at VPA 1.8 V. Scaled to VPA 2.4 V that is about 1 V more peak, and the burst leaves 1.2 V to the 9.5 V limit, so the network was not retuned.
 
 ## Model against the transistors
-The model bench's first run agreed within 1.7 points at every corner, with the model high everywhere. Two effects account for most of it. The switch is described at the bias block's DC VCAS, while the pa testbench shows VCAS dipping to about 0.92 DVDD while the switch conducts. The switch model is quasi-static, so the charge that each unit's MID exchanges with the drain through the thick device costs no energy in the model. We left both in, because they are small against the 4 points allowed and the model is meant to stay simple.
+The model bench's first run agreed within 1.7 points at every corner, with the model high everywhere. Two effects account for most of it. The switch is described at the bias block's DC VCAS, while the pa testbench shows VCAS dipping to about 0.92 DVDD while the switch conducts. The switch model is quasi-static, so the charge that each unit's MID exchanges with the drain through the thick device costs no energy in the model. Both were left in, because they are small against the 4 points allowed and the model is meant to stay simple.
 
 ## Noise run bias
 The predriver noise estimate needs the chain at its crossing, but the buffer rests 0.2 V below the squaring stage's trip point, and at the plain operating point every later stage sits at a rail. A DC current into the buffer's input node alone could not place the switch gate at mid-supply, because the DC gain from there to the gate is near 1e14, more than a double resolves, and ngspice returned operating points that depended on its history. The noise testbench therefore also holds S and DRVM through 1 H chokes at voltages found by bisection where the holds carry no current, and then sets the input current so that the S hold carries none. At f0 the chokes are open, and making them 1000 H changed the gain by 1e-6. With the testbench's supply network in place the last stages' small-signal current fed back through DVDD into the first stage and made the crossing bistable, so DVDD is ideal in that run only.
@@ -216,7 +216,7 @@ The predriver noise estimate needs the chain at its crossing, but the buffer res
 One harmonic-balance solve first took 1.5 s, almost all of it in 128 by 128 linear solves, because the BLAS library started a thread per core beside the running ngspice jobs. The model package sets one BLAS thread, and a solve now takes about 30 ms, so the 441-point chart takes about 10 s.
 
 ## Power-control loop: stage loads
-The loop testbench loads VPD with the Class E stage's DC input resistance VPD²/P_DC. We read it from the pa testbench at commit 74b0546, with the stage still fed from VPA (`signoff sim signoff/louvra.toml pa --corner tt,ss_hot,ss_cold,ff_cold --at pset0=0,1 --at pset1=0,1 --samples 0`, VPA 1.8 V and 2.4 V). Code 11 spans 154 ohm (ff_cold, 1.8 V) to 174 ohm (ss_cold, 2.4 V), and code 00 spans 304 ohm (ff_cold, 1.8 V) to 754 ohm (ss_hot, 2.4 V). The testbench uses 150 ohm and 180 ohm for code 11, 300 ohm and 760 ohm for code 00, and the divider alone for no carrier. The stage draws about 11 mA at code 11 and VPA 1.8 V, which sets the pass device.
+The loop testbench loads VPD with the Class E stage's DC input resistance VPD²/P_DC. It was read from the pa testbench at commit 74b0546, with the stage still fed from VPA (`signoff sim signoff/louvra.toml pa --corner tt,ss_hot,ss_cold,ff_cold --at pset0=0,1 --at pset1=0,1 --samples 0`, VPA 1.8 V and 2.4 V). Code 11 spans 154 ohm (ff_cold, 1.8 V) to 174 ohm (ss_cold, 2.4 V), and code 00 spans 304 ohm (ff_cold, 1.8 V) to 754 ohm (ss_hot, 2.4 V). The testbench uses 150 ohm and 180 ohm for code 11, 300 ohm and 760 ohm for code 00, and the divider alone for no carrier. The stage draws about 11 mA at code 11 and VPA 1.8 V, which sets the pass device.
 
 ## Power-control loop: adaptive tail flipped the loop's sign
 The first error amplifier took its tail current from a replica of the pass device and drove the pass gate PG directly. In loaded cases the open-loop DC curve folded, and the DC loop gain had the wrong sign. PG is a high-impedance node, so the local loop from PG through the replica and the tail back to PG had a large gain of its own. The amplifier now has a first stage of fixed gain (about 10, into resistor loads) ahead of the adaptive stage, the adaptive stage has no skew, and the replica branch has a limiter. Raising the adaptive gain further, with a tail of four times the replica or a mirror ratio of 3, brings the sign error back, and that is what caps the unity-gain frequency near 1.1 MHz to 2.4 MHz.
@@ -249,7 +249,7 @@ A 700 ns hold cannot hold both a 500 ns VPA step and a clean settling window aft
 The known-answer tests of the loop testbench (tests/test_loop_measurements.py, an ideal two-pole loop in place of the cell) found that a case whose loop gain could not be computed counted as valid. Each check was written as a failure condition, and ngspice takes an `if` that it cannot evaluate as false, so with an ideal amplifier input that draws no current (the current injection's ratio divides by zero) the deck printed a phase margin of -820 degrees and a unity gain of -1e-6 MHz. The checks are now stated so that they hold, and a case is valid only when all four have held. The same fake now leaves both figures undefined.
 
 ## The ramp's fall lags VRAMP
-On the ramp testbench the output envelope was still 25% (tt) to 73% of its held value when VRAMP had fallen back to 0, because VPD falls far slower than VRAMP. To fall, VPD needs PG to rise by the pass device's whole turn-on range within the 1 us fall, against the Miller capacitor, and only the adaptive stage's current and a deliberately weak pull-up booster (XNU, w 0.42 um, l 8 um) pull PG up. We tried three stronger pull-up boosters on louvra_pctl alone, with a 150 ohm (code 11) and a 760 ohm (code 00) load and 200 pF, VPA 2.4 V, VRAMP a 1 us raised cosine to 1.5 V, a 1 us hold and a 1 us fall (a scratch deck run as `signoff sim` at the four corners). The table gives VPD when the fall ends, where 0 V is wanted, and the overshoot at the top of the rise.
+On the ramp testbench the output envelope was still 25% (tt) to 73% of its held value when VRAMP had fallen back to 0, because VPD falls far slower than VRAMP. To fall, VPD needs PG to rise by the pass device's whole turn-on range within the 1 us fall, against the Miller capacitor, and only the adaptive stage's current and a deliberately weak pull-up booster (XNU, w 0.42 um, l 8 um) pull PG up. Three stronger pull-up boosters were tried on louvra_pctl alone, with a 150 ohm (code 11) and a 760 ohm (code 00) load and 200 pF, VPA 2.4 V, VRAMP a 1 us raised cosine to 1.5 V, a 1 us hold and a 1 us fall (a scratch deck run as `signoff sim` at the four corners). The table gives VPD when the fall ends, where 0 V is wanted, and the overshoot at the top of the rise.
 
 | XNU | VPD at the end of the fall, 150 ohm (mV) | at 760 ohm (mV) | overshoot, 150 ohm (%) | overshoot, 760 ohm (%) | settling error 500 ns after the rise, 760 ohm (%) |
 |---|---|---|---|---|---|
@@ -261,7 +261,7 @@ On the ramp testbench the output envelope was still 25% (tt) to 73% of its held 
 The loop testbench's figures did not move with l 2 um (phase margin 63.8 to 77.5 degrees, unity gain 1.13 MHz to 2.40 MHz). A stronger pull-up fixes the fall at code 11, but at code 00 it rings at the top of the rise at ff_cold, where the sink and pull-up boosters take turns across their 20 mV dead band. The cell keeps the weak pull-up for now, and the ramp_fall row stays open. The fix needs a pull-up whose strength follows the error rather than a switched one.
 
 ## The loop starts late when EN rises with VRAMP high
-In the first whole-circuit runs with louvra_pctl, the power-up testbench (DVDD ramping with EN and VRAMP tied to it, VPA 2.4 V) showed VPD still near 0 V when the carrier arrived 340 ns after DVDD was up, so the drain never swung (thick drain peak 0.07 V against 7.45 V before the loop). The burst testbench, where EN rises at 20 ns with VRAMP at DVDD, reached only 2.5 V (ss_hot) to 7.1 V (ff_cold) of thick drain peak. A scratch run of louvra_pctl alone with DVDD ramped from 100 ns to 150 ns, 150 ohm and 200 pF on VPD, shows why. The bias reference PF is a PMOS diode fed through 1.66 Mohm, and its gate node carries every mirror's gate, about 3 pF, so PF settles with a time constant of some microseconds. At tt it was still at 1.35 V 350 ns after DVDD was up, against 1.18 V settled, and until then neither the first stage nor the slew booster has current. VPD reached 1.24 V at 1 us and 1.92 V at 2 us at tt, and at ss_cold it had not started at 1 us. Keeping the reference on while EN is low does not help at power-up, where the reference starts with DVDD itself. The fix is a start-up circuit that pulls PF down until the reference carries current, which we have not yet built. The ramp testbench is not affected, because its ramp starts 480 ns after EN, nor are the pa testbench's rows, which start from the operating point.
+In the first whole-circuit runs with louvra_pctl, the power-up testbench (DVDD ramping with EN and VRAMP tied to it, VPA 2.4 V) showed VPD still near 0 V when the carrier arrived 340 ns after DVDD was up, so the drain never swung (thick drain peak 0.07 V against 7.45 V before the loop). The burst testbench, where EN rises at 20 ns with VRAMP at DVDD, reached only 2.5 V (ss_hot) to 7.1 V (ff_cold) of thick drain peak. A scratch run of louvra_pctl alone with DVDD ramped from 100 ns to 150 ns, 150 ohm and 200 pF on VPD, shows why. The bias reference PF is a PMOS diode fed through 1.66 Mohm, and its gate node carries every mirror's gate, about 3 pF, so PF settles with a time constant of some microseconds. At tt it was still at 1.35 V 350 ns after DVDD was up, against 1.18 V settled, and until then neither the first stage nor the slew booster has current. VPD reached 1.24 V at 1 us and 1.92 V at 2 us at tt, and at ss_cold it had not started at 1 us. Keeping the reference on while EN is low does not help at power-up, where the reference starts with DVDD itself. The fix is a start-up circuit that pulls PF down until the reference carries current, which had not yet been built. The ramp testbench is not affected, because its ramp starts 480 ns after EN, nor are the pa testbench's rows, which start from the operating point.
 
 Because VPD comes up late, the burst and power-up testbenches now stress the drains less than before the loop (the burst's thick drain peak is 5.8 V at tt against 7.5 V), so their stress rows hold with margin that a loop starting at once would not leave. The pset testbench starts from the operating point with VPD regulated at 1.07 DVDD, and its lower peaks (6.05 V at tt against 7.41 V) come from that cap on VPD.
 
@@ -282,3 +282,89 @@ Two crossings miss. At ff and 85 C the no-carrier margin falls to 47.7 degrees, 
 
 ## Supply power, drain peaks and CI time with VPD capped
 In the CI run of commit 1bad538 (`.ci/run` on a clean clone, 8 cores) the supply power at tt and VPA 2.4 V is 31.8 mW, against 37.5 mW with the stage fed from VPA, because VPD is held at 1.07 DVDD (1.93 V at tt). The steady drain peak at VPA 2.4 V is 5.58 V at tt (pa, code 11), and the PSET steps reach 6.05 V (tt) to 6.78 V (ff_cold). The burst's thick drain peaks are 5.81 V at tt and 7.08 V at ff_cold, lower mostly because the loop starts late (see the entry on the start-up). The ramp testbench's peaks are 4.55 V to 4.80 V at VRAMP 1.5 V. The whole `.ci/run` took 59 min 10 s: 2 min of pytest, 49 min of the models configuration's rows and 8 min of its planted faults. That is twice the 30 minutes aimed at. The ramp testbench alone takes about 20 minutes of one thread a corner, and the regulated pa runs, which run 600 ns so that VPD settles, take about 2.7 minutes each.
+
+## Second cut of the power-control loop
+The first cut's ramps came from two comparators with a dead band, so VPD started late, rose as a staircase and slewed on the fall. The second cut follows revision 3 of the architecture. A rectified boost on the first stage's outputs adds gate current that grows with the error beyond about 10 mV, a foot current clamps PG just above where the pass device conducts while VRAMP is near 0, a separate pair drives a sink on VPD once VPD is about 15 mV above its target, and a beta-multiplier reference with a start-up circuit sets every current. Unless a run is named, the figures below come from `signoff sim signoff/louvra.toml line --corner tt,ss_hot,ss_cold,ff_cold --at vpa=2.4` on the second cut, louvra_pctl alone with 760 ohm and 1 nF. VPD's steepest slope is 1.15 to 1.39 times that of 1.07 VRAMP on the rise and 0.88 on the fall, it lags by 12 ns to 26 ns on the rise and 46 ns to 58 ns on the fall, and 5.7% to 7.8% of the held VPD is left when the fall ends. The bias settles 55 ns to 97 ns after EN, and a VPA step of 0.2 V in 500 ns moves VPD 13.7 mV to 17.6 mV at 150 ohm with 200 pF.
+
+## Second cut: the reference found its zero-current state
+The beta multiplier has a second operating point at zero current. With the start-up device XSU alone, the operating point found that state, because the node K that keeps XSU on floated with no current anywhere to define it. A long thick NMOS (XSW) now ties K weakly to VSS while EN is high, so the zero-current state is no longer a solution, and XSU pulls PF down until the reference carries its current.
+
+## Second cut: the sink's mirror leaked
+The fall sink's DVDD-side mirror was first built from pfet_01v8_lvt devices. Its leakage, multiplied by the 30 times of the thick sink XFSM, showed in the burst testbench's idle current. The mirror is now regular-Vt.
+
+## Second cut: the local loop through the replica
+The gain stage's tail follows a replica of the pass device, so PG has a local loop through the replica and the tail. With the VPA-side pull-up (XPM) 5% stronger than the pull-down, that local loop turned the main loop's sign at ff and 85 C. XPM is now 10% stronger, which keeps the local loop negative at every corner, and the first stage's load XRO1 is 2.5% short to cancel the input offset that the excess would leave.
+
+## Second cut: operating point without a carrier
+With no carrier the cell's operating point rests on currents of a few nanoamps, and at the default gmin ngspice stopped short of it and fell back to a transient operating point. The cell-alone testbenches (loop, line, drive, track) set gmin to 1e-15 and allow 1000 iterations.
+
+## Second cut: the ramp starts late at VPA 1.8 V
+The clamp's reference stack is a replica of the pass device (XMR) over a level shift (XMY), two thick PMOS thresholds below VPA. At VPA 1.8 V it runs out of headroom, the clamp approaches PG slowly, and the pass device carries only about 1 uA when the ramp starts. VPD then starts late and catches up steeply: on the line testbench at VPA 1.8 V its steepest rising slope is 1.68 times that of 1.07 VRAMP at tt, 1.45 at ss_hot, 1.61 at ss_cold and 2.04 at ff_cold, and PG is still 53.7 mV (tt) and 61.8 mV (ss_hot) from its rest 300 ns after EN. Three changes were tried on the cell alone with the line testbench at the four corners:
+
+| Change | Result at VPA 1.8 V | Result at VPA 2.4 V |
+|---|---|---|
+| XCLE as an nfet_g5v0d10v5 (w 4 um) gated by Q | slope 2.25 at tt, XCLE limited to 5 uA by its body effect | not run |
+| XMR w 40 um, XMY w 10 um | no change | no change |
+| XCLE as an NMOS w 40 um, XDCL w 4 um, XCLS w 16 um | slope 1.30 (tt), 1.22 (ss_hot), 1.62 (ss_cold, lag 76 ns), 1.66 (ff_cold), PG 82 mV from rest at ss_cold | slope 1.44 at tt, worse than the cell's 1.30 |
+
+None holds both ends of the cell's range. The rows line_ramp_slope_rise_low_vpa and foot_settle_low_vpa stay open. The fix is a clamp with a single threshold, a replica pass device whose gate is compared with PG through a current, and a sink on PG.
+
+## Second cut: gate drive current
+The drive testbench holds PG at its regulated voltage, forces VPD 100 mV above and below regulation, and reads the current into PG. The cell gives 41.0 uA up and 40.7 uA down at ss_cold and 58.1 uA and 57.7 uA at ff_cold (`signoff sim signoff/louvra.toml drive --corner tt,ss_hot,ss_cold,ff_cold --at vpa=2.4`), against 60 uA. The boost's output devices XBD and XBU set it. Three changes were tried, each also run as the line testbench's ramp into 150 ohm with 200 pF, where a fall slope well above 1 shows ringing:
+
+| XBD, XBU | Least current up and down | Fall slope at 150 ohm, 200 pF |
+|---|---|---|
+| w 9 um (the cell) | 41.0 uA, 40.7 uA (ss_cold) | 0.99 to 1.07 |
+| w 11 um | 57.8 uA, 59.7 uA at tt | 1.25 at tt |
+| w 13 um | 56.7 uA, 56.8 uA (ss_cold) | 1.18 (ss_cold) to 3.70 (ff_cold) |
+| w 13 um with the Miller capacitor at 12.8 pF | as above | 1.23 (ss_cold) to 3.91 (ff_cold), and the VPA step grew to 17.7 mV at tt |
+
+More boost makes the fall ring at the stage's heaviest load with the least decoupling, and a larger Miller capacitor does not damp it. The cell keeps 9 um, and the rows gate_pull_up and gate_pull_down stay open.
+
+## Second cut: offset under mismatch
+The track testbench runs louvra_pctl alone at VRAMP 0.4 V and 1.5 V into 150 ohm at VPA 2.4 V. Over 30 fixed-seed mismatch samples at tt (`signoff sim signoff/louvra.toml track --corner tt --samples 30`) VPD's error against 1.07 VRAMP has a sigma of 1.59% at VRAMP 0.4 V (-3.21% to +3.08%) and 0.54% at 1.5 V (-0.98% to +1.05%), against 2%. Referred to the amplifier's inputs that is about 2.3 mV of sigma, with the dividers' own mismatch included, against the 1 mV that the plan asks for. The input pair (80 um by 4 um, low-Vt) contributes about 0.9 mV, so most of the rest comes from the second stage's mirrors and the boost behind a first-stage gain of only about 10. Three changes were tried on the cell alone with the same samples: a pair of 80 um by 2 um gave 1.8 mV; a pair of 80 um by 4 um with second-stage devices of 16 um by 2 um and XPU at 40 um by 1 um gave 1.3 mV, but a VPA step then moved VPD 24 mV and the phase margin fell; a pair of 160 um by 4 um with the dividers' capacitors doubled to keep their ratio gave 1.24 mV, but the fall at 760 ohm with 1 nF oscillated. The row loop_tracking_mismatch stays open. A first stage of higher gain, so that the later stages count less, is the next step.
+
+## Testbench checks that failed open
+Known-answer tests of the drive and track testbenches (tests/test_pctl_dc_measurements.py, with ideal stand-ins for the cell) found three faults. ngspice reads `>` inside a `let` as output redirection, so the track testbench never compared its two levels and always reported the one at VRAMP 1.5 V. Its first run over the mismatch samples therefore showed -0.98% to +1.05% and hid the VRAMP 0.4 V level, which spreads three times as wide. A failed operating point left the previous plot's vectors in place, so both testbenches could print figures from a run that never converged, and with a stand-in whose every operating point failed the drive testbench printed 1432 uA of pull-down, VPD forced from a source that was never set. Both now set each figure to a failing value in the const plot before each operating point, compare with `gt` and `lt`, and stop on any figure that the operating point did not replace. The drive testbench also stops when the held gate rests outside VSS to VPA, which catches a cell whose pass gate is not the node held.
+
+## Second cut: the fall sink ran with no carrier
+With VRAMP at DVDD and no carrier (louvra_pctl alone, the divider as its only load, 200 pF, VPA 2.4 V, 3 us after EN), VPD rested 0.5% to 1.5% above 1.07 VRAMP, past the fall sink's threshold of about 15 mV. The sink and the pass device then ran together, and the cell drew 17 uA (ff_cold) to 46 uA (ss_hot) from VPA, which the burst testbench's idle row counts (121 uA at tt in the whole circuit). XFTZ, which sets the threshold, was widened from 0.5 um to 1 um and to 1.5 um. At 1.5 um the cell draws 0.15 uA to 1.1 uA at tt, ss_hot and ss_cold. The fall pays for it on the line testbench: 5.7% to 7.8% of the held VPD is left when the fall ends, against 3.5% to 5.4%, and the half-height lag grows to 46 ns to 58 ns.
+
+At ff_cold the cell still draws 28 uA. There VPD runs a relaxation cycle of about 2 us between -2% and +2.5% of its target: the pass device is off, the divider discharges VPD, the boost's threshold is crossed, PG slews down, and VPD overshoots. With no carrier only the floor of about 1 nA sets the second stage's small-signal gain, so between the boost's thresholds the loop has almost none. Three more changes left the cycle as it was: a floor of 0.3 nA to 0.7 nA in the clamp's reference stack, so that its level stays defined at high VRAMP, and second-stage floors ten and forty times larger. The cycle does not show in the loop testbench, whose no-carrier cases are small-signal. A loop that holds VPD with no carrier needs linear gain there that does not depend on the replica, which the next cut must find room for in the no-carrier phase margin.
+
+## Ramp testbenches: halves and time step
+The whole-circuit ramp testbench of the first cut took about 20 minutes of one thread a corner for 3.75 us. The VPA step left it for the line testbench, and the rest was split into a rise (bench/ramp_rise.sp, 2.1 us) and a fall (bench/ramp_fall.sp, 1.65 us from the operating point at VRAMP 1.5 V), which signoff runs side by side. Each half ran once at tt and VPA 2.4 V with the largest time step at 5 ps and at 10 ps (`signoff sim signoff/louvra.toml ramp_rise --corner tt --at vpa=2.4 --at max_step=5p`, and likewise for 10p and for ramp_fall):
+
+| Figure | Rise, 5 ps | Rise, 10 ps | Fall, 5 ps | Fall, 10 ps |
+|---|---|---|---|---|
+| thick drain peak (V) | 4.656 | 4.656 | 5.163 | 5.159 |
+| thin drain peak (V) | 1.106 | 1.107 | 1.456 | 1.452 |
+| envelope slope over VRAMP's | 1.048 | 1.070 | 1.049 | 1.072 |
+| envelope lag (ns) | 20.2 | 20.2 | 22.2 | 22.2 |
+| overshoot (%) or envelope left (%) | 0.143 | 0.144 | 1.803 | 1.803 |
+| run time (min, one thread) | 18.4 | 11.7 | 15.1 | 9.5 |
+
+The drain peaks agree within 5 mV, the slope ratios within 0.024 and the lags and the overshoot to the digits shown, so the halves run at 10 ps, about 110 points a carrier cycle.
+
+## Regulated runs shortened
+A regulating pa run starts from the loop's no-load operating point and first lets VPD settle on the stage's load. The first cut gave it 480 ns. The pa testbench was run at tt, VPA 1.8 V, VRAMP 1.5 V and code 11 with 480 ns, 280 ns and 180 ns (`--at regulate_time=...`): the output power was 10.399 dBm, 10.396 dBm and 10.388 dBm, and the tracking error -0.18%, -0.21% and -0.29%. The testbench now gives 280 ns. The flat testbench takes its cycles from 400 ns instead of 600 ns. Run both ways at tt (`signoff sim signoff/louvra.toml flat --corner tt --at settle_time=...`), it gave a lowest output power of 10.396 dBm against 10.399 dBm and a spread of 0.010 dB against 0.009 dB.
+
+The largest time step of 5 ps was also tried at 10 ps. At tt, VPA 1.8 V and code 11 the pa testbench's figures hardly moved (10.393 dBm against 10.396 dBm at VRAMP 1.5 V, drain efficiency within 0.02 points, H3 within 0.16 dB) and each run took about 30% less time, and the flat testbench gave 10.393 dBm and 0.0098 dB. The pa testbench's known-answer tests then failed: a carrier edge missing 5 ps before the end of the measuring window went uncounted, and a -40 dBc third harmonic read 0.11 dB low. The pa and flat testbenches therefore stay at 5 ps. The burst testbench, which counts no edges, runs at 10 ps: at tt and VPA 2.4 V its peaks moved by 4 mV or less, its supply currents and discharge time by less than 0.1%, and the run took 34% less time.
+
+## Power-up with the loop running
+On the second cut, VPD rises from VSS at about 5 V/us after power-up, the gate driver's current into the Miller capacitor, so with the carrier at 490 ns the power-up testbench caught VPD at 1.09 V of its 1.93 V (tt). The carrier now arrives at 900 ns and the run ends at 1000 ns. At tt and VPA 2.4 V VPD is 1.929 V, 0.25% above 1.07 VRAMP, when the carrier arrives, and the thick drain peak is 5.51 V. The burst testbench's off window likewise starts once VPD has discharged below 50 mV, and the charge that the discharge draws from VPA is printed beside it.
+
+## Power-control loop at the crossing corners, second cut
+The crossings configuration (signoff/louvra_crossings.toml) runs the loop testbench at the four crossings as corners of its own, in CI. `signoff run signoff/louvra_crossings.toml` gave:
+
+| Crossing | phase margin (deg) | unity gain, code 11 (MHz) | unity gain at VRAMP 0.75 V (MHz) |
+|---|---|---|---|
+| ff, 85 C, 1.71 V, res and cap low | 68.3 | 1.78 | 1.38 |
+| ss, -40 C, 1.71 V, res and cap low | 67.6 | 2.37 | 1.89 |
+| ff, -40 C, 1.89 V, res and cap high | 74.0 | 1.81 | 1.47 |
+| ss, 85 C, 1.71 V, res and cap low | 68.1 | 1.79 | 1.41 |
+
+Every case has the right loop sign, and the worst margins are at 760 ohm with 1 nF.
+
+## The model testbench's own runs
+The model testbench started its pa and block runs two at a time beside the corners that signoff already runs side by side, which put more ngspice runs than cores on the machine. It now runs them one after another.
