@@ -25,8 +25,9 @@ RP1 DVDD PSET1 200
 
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
-* largest time step
-.param max_step=5p
+* largest time step, 10 ps since one run at tt gave the same figures as 5 ps
+* (design notes, "Regulated runs shortened")
+.param max_step=10p
 .csparam max_step={max_step}
 
 .control

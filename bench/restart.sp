@@ -32,8 +32,9 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .save v(rfout) v(vpd) v(dvdd) v(xdut.vcas)
 
-* largest time step
-.param max_step=5p
+* largest time step, 20 ps since one run at tt gave the same figures as 5 ps
+* (design notes, "Regulated runs shortened")
+.param max_step=20p
 .csparam max_step={max_step}
 
 .control

@@ -202,10 +202,20 @@ XRZ CZ PG VSS sky130_fd_pr__res_high_po w=0.35 l=0.6
 XSK SK NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSKC VPD DVDD SK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* enable, shifted into the VPA domain
-XIP ENB EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable, held through short low pulses and shifted into the VPA domain
+* ENB and ENC follow EN up at once but fall only once EN has been low for about 8 ns (60 kohm
+* and 0.2 pF on ENF), so that a glitch on EN does not pull PG to VPA, which would drop VPD
+* under the stage's load. The reference takes EN itself, so that it starts without the delay.
+XREF1 EN ENR VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XREF2 ENR ENF VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XCEF ENF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+XIP1 NB1 EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP ENB ENF NB1 DVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLN1 QB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XIN2 ENB ENF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPC ENC ENB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINC ENC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLN1 QB ENC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XLN2 Q ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * weak cross-coupled pull-ups, so the pull-downs win at DVDD 1.71 V against VPA 2.4 V
 XLP1 QB Q VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2

@@ -262,3 +262,17 @@ def test_track_without_cell(tmp_path):
     run = simulate(tmp_path, "track", TRACK, fake="")
     assert run.returncode != 0
     assert not set(TRACKING_FIGURES) & set(run.figures)
+
+
+# VCAS level
+
+def test_vcas_ratio(tmp_path):
+    run = simulate(tmp_path, "vcas", {"ratio": 0.9587, "eni_stuck": 0})
+    assert run.returncode == 0, run.log[-2000:]
+    assert run.figures["vcas_ratio"] == pytest.approx(0.9587, abs=1e-4)
+
+
+def test_vcas_latch_not_set(tmp_path):
+    # ENI never rises, so the latch did not set and the ratio keeps its failing placeholder
+    run = simulate(tmp_path, "vcas", {"ratio": 0.9587, "eni_stuck": 1})
+    assert run.figures.get("vcas_ratio", -1) < 0

@@ -332,6 +332,12 @@ With VRAMP at DVDD and no carrier (louvra_pctl alone, the divider as its only lo
 
 At ff_cold the cell still draws 28 uA. There VPD runs a relaxation cycle of about 2 us between -2% and +2.5% of its target: the pass device is off, the divider discharges VPD, the boost's threshold is crossed, PG slews down, and VPD overshoots. With no carrier only the floor of about 1 nA sets the second stage's small-signal gain, so between the boost's thresholds the loop has almost none. Three more changes left the cycle as it was: a floor of 0.3 nA to 0.7 nA in the clamp's reference stack, so that its level stays defined at high VRAMP, and second-stage floors ten and forty times larger. The cycle does not show in the loop testbench, whose no-carrier cases are small-signal. A loop that holds VPD with no carrier needs linear gain there that does not depend on the replica, which the next cut must find room for in the no-carrier phase margin.
 
+## Second cut: a short EN pulse dropped VPD
+The burst testbench's 2 ns EN low pulse reached the level shifter, which pulled PG to VPA. The pass device turned off under the stage's full current, and 150 ns later, when EN fell for good, VPD was still 3.8% below 1.07 VRAMP at ss_cold (burst_vpd_ready). EN now reaches the level shifter through a NOR of EN and a copy of it delayed by 60 kohm and 0.2 pF, so ENB and ENC follow EN up at once but fall only once EN has been low for about 8 ns. The reference still takes EN itself, because the same filter on it delayed the bias's settling by 4 ns to 6 ns and took ss_hot past 100 ns. With the filter VPD is -2.6% (ss_cold) and -2.3% (ss_hot) at the moment EN falls, and -0.7% (tt) and -0.2% (ff_cold), against 2%. The discharge starts later by the filter's delay and from a higher VPD, so it takes 122 ns to 186 ns to reach 50 mV instead of 89 ns to 157 ns. Two more changes were run on the cell alone with a 150 ohm load step at VRAMP = DVDD: the boost at 11 um and at 13 um cut the time to within 2% from 72 ns to 138 ns down to 55 ns to 96 ns, and with the cell's own boost VPD is already within 0.35% 280 ns after the step. The step alone therefore does not explain the burst's error, which follows the 500 ns carrier gap, where the loop runs the slow cycle described above. The row stays open.
+
+## A level row for VCAS
+The planted fault that slips the VCAS divider's decimal point was caught by the model testbench's switch on-resistance, which reran the model testbench, about 9 minutes of one thread, at each corner. A testbench of the bias block alone (bench/vcas.sp, seconds) now reads VCAS over DVDD with EN high, 0.958 to 0.959 at the four corners, and the row vcas_level holds it to 0.95, since the switch was sized for VCAS dipping to 0.92 DVDD while it conducts. The fault gives 0.673 there and is caught by that row.
+
 ## Ramp testbenches: halves and time step
 The whole-circuit ramp testbench of the first cut took about 20 minutes of one thread a corner for 3.75 us. The VPA step left it for the line testbench, and the rest was split into a rise (bench/ramp_rise.sp, 2.1 us) and a fall (bench/ramp_fall.sp, 1.65 us from the operating point at VRAMP 1.5 V), which signoff runs side by side. Each half ran once at tt and VPA 2.4 V with the largest time step at 5 ps and at 10 ps (`signoff sim signoff/louvra.toml ramp_rise --corner tt --at vpa=2.4 --at max_step=5p`, and likewise for 10p and for ramp_fall):
 
