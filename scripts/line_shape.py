@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ramp_shape import ShapeError, half_lag, slope_ratio
+from ramp_shape import ShapeError, half_lag, read_columns, read_values, slope_ratio
 
 TIMING = "line_timing.txt"
 TIMING_NAMES = ["rise_start", "ramp_time", "fall_start", "ramp_stop", "step_start", "step_time", "step_stop",
@@ -37,22 +37,10 @@ class LineDataError(Exception):
 
 
 def read_timing(path):
-    timing = {}
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LineDataError(f"cannot read {path}: {error.strerror}") from None
-    for line in lines:
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        if not equals:
-            raise LineDataError(f"{path}: not 'name = value': {line!r}")
-        try:
-            timing[name.strip()] = float(value)
-        except ValueError:
-            raise LineDataError(f"{path}: {name.strip()} is not a number: {value.strip()!r}") from None
+        timing = read_values(path)
+    except ShapeError as error:
+        raise LineDataError(str(error)) from None
     missing = [name for name in TIMING_NAMES if name not in timing]
     if missing:
         raise LineDataError(f"{path}: missing {', '.join(missing)}")
@@ -71,27 +59,13 @@ def read_timing(path):
 def read_waves(path, columns, stop):
     """Columns of a wrdata file by name, on a rising time axis that reaches stop."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = handle.read()
-    except OSError as error:
-        raise LineDataError(f"cannot read {path}: {error.strerror}") from None
-    if header != columns:
-        raise LineDataError(f"{path}: expected the columns {' '.join(columns)}, found {' '.join(header) or 'none'}")
-    try:
-        data = np.array(rows.split(), dtype=float)
-    except ValueError:
-        raise LineDataError(f"{path}: a value is not a number") from None
-    if data.size == 0 or data.size % len(columns):
-        raise LineDataError(f"{path}: rows are not {len(columns)} values wide")
-    data = data.reshape(-1, len(columns))
-    if not np.all(np.isfinite(data)):
-        raise LineDataError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise LineDataError(f"{path}: time does not rise")
-    if data[0, 0] > 0 or data[-1, 0] < stop - 1e-12:
-        raise LineDataError(f"{path}: the waveforms end at {data[-1, 0]:.4g} s, short of {stop:.4g} s")
-    return {name: data[:, index] for index, name in enumerate(columns)}
+        waves = read_columns(path, columns)
+    except ShapeError as error:
+        raise LineDataError(str(error)) from None
+    time = waves["time"]
+    if time[0] > 0 or time[-1] < stop - 1e-12:
+        raise LineDataError(f"{path}: the waveforms end at {time[-1]:.4g} s, short of {stop:.4g} s")
+    return waves
 
 
 def mean_over(time, signal, start, stop):

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ramp_shape import ShapeError, half_lag, slope_ratio
+from ramp_shape import ShapeError, half_lag, read_columns, read_values, slope_ratio
 
 F0 = 915e6
 POINTS_PER_CYCLE = 64
@@ -34,23 +34,10 @@ class RampDataError(Exception):
 
 
 def read_timing(path):
-    timing = {}
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RampDataError(f"cannot read {path}: {error.strerror}") from None
-
-    for line in lines:
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        if not equals:
-            raise RampDataError(f"{path}: not 'name = value': {line!r}")
-        try:
-            timing[name.strip()] = float(value)
-        except ValueError:
-            raise RampDataError(f"{path}: {name.strip()} is not a number: {value.strip()!r}") from None
+        timing = read_values(path)
+    except ShapeError as error:
+        raise RampDataError(str(error)) from None
 
     edges = [edge for edge, names in EDGES.items() if names[0] in timing]
     if len(edges) != 1:
@@ -76,28 +63,12 @@ def read_timing(path):
 def read_waves(path):
     """Columns of the wrdata file by name, checked for a rising time axis and finite values."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = handle.read()
-    except OSError as error:
-        raise RampDataError(f"cannot read {path}: {error.strerror}") from None
-
-    if header != COLUMNS:
-        raise RampDataError(f"{path}: expected the columns {' '.join(COLUMNS)}, found {' '.join(header) or 'none'}")
-    try:
-        data = np.array(rows.split(), dtype=float)
-    except ValueError:
-        raise RampDataError(f"{path}: a value is not a number") from None
-    if data.size == 0 or data.size % len(COLUMNS):
-        raise RampDataError(f"{path}: rows are not {len(COLUMNS)} values wide")
-    data = data.reshape(-1, len(COLUMNS))
-    if len(data) < 2 * POINTS_PER_CYCLE:
-        raise RampDataError(f"{path}: only {len(data)} rows")
-    if not np.all(np.isfinite(data)):
-        raise RampDataError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RampDataError(f"{path}: time does not rise")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+        waves = read_columns(path, COLUMNS)
+    except ShapeError as error:
+        raise RampDataError(str(error)) from None
+    if len(waves["time"]) < 2 * POINTS_PER_CYCLE:
+        raise RampDataError(f"{path}: only {len(waves['time'])} rows")
+    return waves
 
 
 def cycles(time, signal, frequency=F0):

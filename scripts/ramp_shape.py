@@ -10,6 +10,51 @@ class ShapeError(Exception):
     pass
 
 
+def read_values(path):
+    """The 'name = value' lines of a file, as numbers."""
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ShapeError(f"cannot read {path}: {error.strerror}") from None
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise ShapeError(f"{path}: not 'name = value': {line!r}")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ShapeError(f"{path}: {name.strip()} is not a number: {value.strip()!r}") from None
+    return values
+
+
+def read_columns(path, columns):
+    """Columns of a wrdata file by name, checked for finite values and a rising time axis."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = handle.read()
+    except OSError as error:
+        raise ShapeError(f"cannot read {path}: {error.strerror}") from None
+    if header != columns:
+        raise ShapeError(f"{path}: expected the columns {' '.join(columns)}, found {' '.join(header) or 'none'}")
+    try:
+        data = np.array(rows.split(), dtype=float)
+    except ValueError:
+        raise ShapeError(f"{path}: a value is not a number") from None
+    if data.size == 0 or data.size % len(columns):
+        raise ShapeError(f"{path}: rows are not {len(columns)} values wide")
+    data = data.reshape(-1, len(columns))
+    if not np.all(np.isfinite(data)):
+        raise ShapeError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ShapeError(f"{path}: time does not rise")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
 def uniform(time):
     """The grid's step, which must be uniform to a part in a thousand."""
     steps = np.diff(time)
