@@ -42,7 +42,10 @@ core: layout
 # A burst run at tt then took 7.8 minutes against 14.4 with a device for every finger.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout: build/layout/louvra_core_pex.spice
+
+# rebuilt only when its sources change, so that two targets run side by side share one build
+build/layout/louvra_core_pex.spice: layout/louvra_core.tcl layout/extract.tcl scripts/merge_fingers.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/louvra_core.tcl \
 		</dev/null >magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
@@ -89,7 +92,7 @@ DATASHEET_VPA := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
 DATASHEET_CODES := signoff sim $(CONFIG) pa --corner tt --at vpa=1.8 --at vramp={vdd} --at pset0=0,1 \
 	--at pset1=0,1 -j 4 --out build/datasheet/codes
 DATASHEET_VRAMP := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold --at vpa=1.8 \
-	--at vramp=0,0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.5 --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/vramp
+	--at vramp=0,0.4,0.8,1.2,1.5 --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/vramp
 DATASHEET_REGULATED := signoff sim $(CONFIG) pa --corner tt,ss_hot,ss_cold,ff_cold \
 	--at vpa=1.8,2.0,2.2,2.4 --at vramp=1.5 --at pset0=1 --at pset1=1 -j 4 --out build/datasheet/regulated
 
@@ -104,7 +107,7 @@ datasheet-plots:
 	$(DATASHEET_REGULATED) || [ $$? -eq 1 ]
 	echo '$(DATASHEET_REGULATED)' >build/datasheet/regulated/command
 	$(PYTHON) scripts/plot_datasheet.py --vpa-runs build/datasheet/vpa --code-runs build/datasheet/codes \
-		--vramp-runs build/datasheet/vramp --regulated-runs build/datasheet/regulated \
+		--vramp-runs build/datasheet/vramp --vramp 0,0.4,0.8,1.2,1.5 --regulated-runs build/datasheet/regulated \
 		--rerun build/datasheet/waveform --doc doc
 
 # power-control plots: the loop's gain, the ramp testbenches and the loop alone at tt, and the burst spectrum
