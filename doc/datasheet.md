@@ -14,17 +14,17 @@ The output stage is Sokal's shunt-C, series-tuned Class E. The switch drives the
 
 An ideal Class E drain swings to 3.562 VPA, which is 8.5 V at VPA 2.4 V. The nfet_01v8 is fast but stands only 1.98 V, and the nfet_g5v0d10v5 stands the swing but needs more gate voltage than DVDD to switch well. The switch is therefore a thin nfet_01v8 that switches at DVDD logic levels, under a thick nfet_g5v0d10v5 whose gate (VCAS) is held at 0.96 DVDD. The thick device holds the node between them (MID) below VCAS minus its threshold, about 1 V, and takes the rest of the drain swing. VCAS comes from a res_high_po divider with 22 pF of MIM decoupling. The thick devices pull it down by about 8% while they conduct, so the switch was sized for VCAS at 0.92 DVDD.
 
-The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block, from the model bench runs of `make model-plots` at 7a06d49).
+The switch has 7 identical units, each a 48 um thin device under a 144 um thick one. The main switch is 1 unit and the slices are 2 and 4 units. At tt the whole switch is 6.6 ohm at 10 mA, and 9.3 ohm at ss_hot (extracted core, with VCAS from the bias block, from the model testbench in the CI run of 90bbbc2).
 
 ### Why it runs above its maximum Class E frequency
 
 The cascode pays for its voltage with capacitance. The drain capacitance is 0.62 pF at 1.8 V on the extracted core at tt, and 2.5 pF to 2.7 pF below 0.6 V, where the thick device conducts and MID is seen through it. The ideal design for the 17.6 mW that the drain must deliver asks for R = 106 ohm and C1 = 0.30 pF, so the switch alone is already twice the ideal shunt capacitance. The maximum Class E frequency, I_max/(56.5 C1 VDD) with the switch's own capacitance, is about 430 MHz, and the stage runs at 2.1 times it. Zero-voltage switching is then out of reach, and the drain still holds some charge when the switch closes.
 
-The stage is tuned instead with the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the switch, with its capacitance in parallel, is chosen in magnitude and phase for the power needed with the drain never below zero, and the harmonics are left to the drain capacitance and the network. The chart below comes from the Class E model at tt with the extracted core's parameters. Power rises as |Z1| falls, so we read it at the power the output needs: the design point |Z1| = 175 ohm at 20 degrees gives 17.5 mW at the drain at 85% drain-plane efficiency. The model places the best efficiency at that power near 160 ohm and 40 degrees, 2.3 points higher, but with 0.7 V more drain peak at VPA 1.8 V. At VPA 2.4 V that is about 1 V, most of the 1.2 V between the worst burst peak and the thick device's 9.5 V, so the design point stays. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, choke included, with the 0.548 pF of the schematic core it was tuned to.
+The stage is tuned instead with the high-frequency design chart of Cipriani, Colantonio, Giannini and Giofrè, "The Switched Mode Power Amplifiers" (section 3.3). The fundamental load Z1 at the switch, with its capacitance in parallel, is chosen in magnitude and phase for the power needed with the drain never below zero, and the harmonics are left to the drain capacitance and the network. The chart below comes from the Class E model at tt with the extracted core's parameters. Power rises as |Z1| falls, so we read it at the power the output needs: the design point |Z1| = 175 ohm at 20 degrees gives 17.5 mW at the drain at 85% drain-plane efficiency. The chart below places the best efficiency at that power near 150 ohm and 42.5 degrees. The chart's first run (7a06d49) put it near 160 ohm and 40 degrees, 2.3 points higher than the design point but with 0.7 V more drain peak at VPA 1.8 V. At VPA 2.4 V that is about 1 V, most of the 1.2 V between the worst burst peak and the thick device's 9.5 V, so the design point stays. The network presents Z_net = 1/(1/Z1 - jwCds) = 97.8 + j93 ohm at the drain, choke included, with the 0.548 pF of the schematic core it was tuned to.
 
 ![Class E design chart](design_chart.png)
 
-*Model, tt, extracted core parameters. Made by `make model-plots`; the title names the run.*
+*Model, tt, extracted core parameters, from the model testbench in the CI run of 90bbbc2. `make model-plots` makes it anew; the title names the run.*
 
 The waveforms below show the stage above fmax. When DRVM falls and the switch closes, the drain is still near 2 V, and the switch discharges it, which the ideal stage avoids. The current plotted is the one that the choke and the tank deliver to the drain, so it does not show that discharge, which stays between the drain capacitance and the switch.
 
@@ -38,7 +38,9 @@ A Class E stage is a resistor to its supply, so its output power goes as the squ
 
 The error amplifier runs from DVDD and compares VPD/3 with VRAMP/2.8, so VPD = 1.07 VRAMP while the loop regulates. The gain is a little above one so that VRAMP at DVDD asks for more than VPA can give at 1.8 V at every corner. The loop then saturates, the pass device is fully on, and the stage runs from VPA less the pass device's dropout, as it did without the loop. VPD can never exceed 1.07 DVDD (2.02 V at ff_cold), so a fresh cell no longer raises the drain peaks. Both dividers are built from one 30 kohm res_high_po unit (10 over 5 units for VPD, 9 over 5 for VRAMP), each with MIM across both legs in the inverse ratio, so that the taps stay flat in frequency.
 
-The pass device is a 3.7 mm pfet_g5v0d10v5 at L 0.5 um with its gate (PG) driven from the VPA domain by thick devices. The amplifier has a first stage of fixed gain and a second stage whose tail follows a replica of the pass device with a floor of about 1 nA, so the loop's bandwidth follows the stage's current. A 16 pF Miller capacitor from VPD to PG splits the gate and VPD poles. Two comparators with a dead band of about 20 mV at VPD switch on a sink and a weak pull-up at PG, because PG must move about 0.8 V from VPA before the pass device conducts at all, which the floor current alone would take milliseconds to do. EN is level-shifted into the VPA domain. While EN is low, or DVDD is absent, PG is pulled to VPA and a thick NMOS discharges VPD, and the discharge device takes its gate from PG, so it turns on only once the pass device is off.
+The pass device is a 3.7 mm pfet_g5v0d10v5 at L 0.5 um with its gate (PG) driven from the VPA domain by thick devices. A beta-multiplier reference with a start-up circuit, switched by EN, biases the amplifier and settles within 100 ns of EN rising or of DVDD reaching its range. The amplifier's first stage has a gain of about 10 into resistor loads and a large low-Vt input pair, so that its offset stays near 1 mV. Its second stage is a balanced pair whose tail follows a replica of the pass device, with a floor of about 1 nA, so the loop's bandwidth follows the stage's current. A 9.6 pF Miller capacitor behind 1.6 kohm from VPD to PG splits the gate and VPD poles. For large errors a rectified boost on the first stage's outputs adds gate current that grows with the error beyond about 10 mV, so that ramps and load steps do not wait on the small-signal current.
+
+Two more paths shape the edges of a burst. PG must fall about 0.8 V from VPA before the pass device conducts at all, so while VRAMP is near 0 a foot current clamps PG at the gate voltage of a scaled replica of the pass device, where the pass device carries about 1 uA into a 2 uA sink on VPD. A ramp then starts at once. The pass device cannot pull VPD down, so a pair of its own drives a thick NMOS sink on VPD once VPD is about 15 mV above its target, and VPD follows a falling VRAMP even at 760 ohm with 1 nF. EN is level-shifted into the VPA domain. While EN is low, or DVDD is absent, PG is pulled to VPA and a thick NMOS discharges VPD. The discharge device takes its gate from PG, so it turns on only once the pass device is off.
 
 ## Pins
 
@@ -68,58 +70,59 @@ The macro contains no supply decoupling, so the integrator must place a capacito
 
 The lead inductance sets the DVDD limit. The last stages draw their current in edges of about 50 ps, and behind 0.3 nH the DVDD pin rings by 164 mV peak to peak at ff_cold and VPA 2.4 V, up to 1.94 V. Behind 0.6 nH the ringing at tt doubles to 199 mV, which at ff_cold would take the thin devices past 1.98 V. The capacitance matters less, as long as the bond wire resonates with it well below the carrier (30 pF behind 1 nH resonates near 915 MHz and more than doubles the ringing). The choke passes little carrier current, so VPA needs only enough capacitance to hold the current steps at the EN edges. The VPD capacitance is part of the loop, so it must stay within 200 pF and 1 nF, the range over which the loop testbench holds its phase margin.
 
-Output power and both efficiencies follow VPA as below. The supply power at VPA 2.4 V is 37.5 mW at tt.
+At full power (VRAMP at DVDD) the output follows VPA as below until VPD reaches 1.07 DVDD, and above that the loop holds VPD there, so the output stops rising and the drain efficiency counted from VPA falls with the pass device's drop. The supply power at VPA 2.4 V is 31.9 mW at tt.
 
 ![output power and efficiency against VPA](pa_vpa_sweep.png)
 
-*Transistors, extracted core, code 11, four corners. Made by `make datasheet-plots`; the caption names the run.*
+*Transistors, extracted core, code 11, VRAMP at DVDD, four corners. Made by `make datasheet-plots`; the caption names the run.*
 
 ## Modes
 
 ### Output power and bursts
 
-VRAMP sets the output power while the loop regulates, and VRAMP at DVDD gives full power. The power goes roughly as VPD squared, and the plot below gives it at code 11 and VPA 1.8 V at every corner. At VRAMP 1.5 V (VPD 1.60 V) the loop regulates over the whole cell range at every corner, and the output moves by less than 0.01 dB from VPA 1.8 V to 2.4 V (10.14 dBm at ss_hot to 10.81 dBm at ff_cold). At full power it follows the cell as before, less the pass device's dropout of 36 mV (ff_cold) to 53 mV (ss_hot) at VPA 1.8 V, which costs about 0.2 dB and 2.3 points of drain efficiency against the stage fed from VPA. VPD tracks 1.07 VRAMP within 1.9% from VRAMP 0.4 V to 1.5 V.
+VRAMP sets the output power while the loop regulates, and VRAMP at DVDD gives full power. The power goes roughly as VPD squared, and the plot below gives it at code 11 and VPA 1.8 V at every corner. At VRAMP 1.5 V (VPD 1.60 V) the loop regulates over the whole cell range at every corner, and the output moves by about 0.01 dB from VPA 1.8 V to 2.4 V. At full power it follows the cell as before, less the pass device's dropout, 36 mV (ff_cold) to 51 mV (ss_hot) at VPA 1.8 V, which costs about 0.2 dB and 2 points of drain efficiency against the stage fed from VPA. VPD tracks 1.07 VRAMP within 0.6% from VRAMP 0.4 V to 1.5 V without mismatch. Mismatch adds a sigma of 1.6% at VRAMP 0.4 V and 0.5% at 1.5 V (30 samples at tt), so the low end of the transfer carries a few percent of part-to-part spread.
 
-The table gives output power and VPD at code 11 and VPA 1.8 V from the pa testbench in the CI run of 1bad538 (transistors, extracted core). The datasheet plots of this transfer (`make datasheet-plots`) have not been run yet.
+![output power against VRAMP](pa_vramp.png)
 
-| VRAMP | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| 0 V | -25.3 dBm, VPD -0.03 V | -25.6 dBm, -0.02 V | -25.7 dBm, -0.03 V | -25.1 dBm, -0.03 V |
-| 0.4 V | -1.4 dBm, 0.432 V | -1.5 dBm, 0.436 V | -1.4 dBm, 0.424 V | -1.3 dBm, 0.424 V |
-| 0.8 V | 5.0 dBm, 0.856 V | 4.8 dBm, 0.859 V | 5.0 dBm, 0.855 V | 5.3 dBm, 0.852 V |
-| 1.5 V | 10.4 dBm, 1.601 V | 10.1 dBm, 1.603 V | 10.3 dBm, 1.602 V | 10.8 dBm, 1.600 V |
-| DVDD | 11.2 dBm, 1.754 V | 10.8 dBm, 1.744 V | 11.1 dBm, 1.756 V | 11.6 dBm, 1.761 V |
+*Transistors, extracted core, code 11, VPA 1.8 V, four corners. Made by `make datasheet-plots`; the caption names the run.*
+
+![output power against VPA at VRAMP 1.5 V and at full power](pa_vpa_regulated.png)
+
+*Transistors, extracted core, code 11, four corners. Made by `make datasheet-plots`; the caption names the run.*
 
 A burst runs as follows, and the host must keep to it:
-1. Raise EN with VRAMP at 0. Only the carrier's feedthrough reaches RFOUT (-20 dBm or less).
+1. Raise EN with VRAMP at 0. Only the carrier's feedthrough reaches RFOUT (-20 dBm or less). The loop's bias settles within 100 ns, and PG comes to rest at its clamp within 300 ns.
 2. Wait for VCAS to settle, about 550 ns (see Enable ramp).
 3. Ramp VRAMP up to the wanted level, in 1 us or more, with any smooth shape. A raised cosine is best for the spectrum.
-4. Send the data, then ramp VRAMP back to 0.
-5. Lower EN. VPD is then discharged within 1 us, so the next burst may start 1 us after EN fell.
+4. Send the data, then ramp VRAMP back to 0 in 1 us or more.
+5. Lower EN. VPD is below 50 mV 122 ns to 186 ns later with 200 pF, and within about 700 ns with 1 nF, so the next burst may start 1 us after EN fell.
 
-EN may also fall with VRAMP still high, as without the loop: the switch is protected as before, and the pass device turns off before the discharge device turns on. The ramp testbench runs this sequence with a 1 us raised cosine to 1.5 V and steps VPA from 2.4 V to 2.2 V in 500 ns during the hold.
+EN may also rise with VRAMP already high. VPD then comes up at about 5 V/us, limited by the gate driver's current into the Miller capacitor, and is within 2% of its value 390 ns to 640 ns after EN (louvra_pctl alone, 150 ohm, 200 pF). EN may also fall with VRAMP still high: the switch is protected as before, and the pass device turns off before the discharge device turns on.
 
-![ramped burst at tt](ramp_burst.png)
+The ramp testbenches run a 1 us raised cosine to 1.5 V and back on the whole circuit at code 11 with 200 pF, and the line testbench runs the same ramps on louvra_pctl alone into 760 ohm with 1 nF, the slowest case for the fall. On the whole circuit (tt and ss_hot) the RFOUT envelope follows VRAMP with no reversal, its steepest slope is 1.06 to 1.11 times that of VRAMP, and it crosses half height 20 ns to 32 ns after VRAMP does. 1.8% to 2.0% of the held envelope is left when the fall ends. At 760 ohm with 1 nF VPD's steepest slope is 1.15 to 1.39 times that of 1.07 VRAMP, it lags by 12 ns to 58 ns, and 5.7% to 7.8% of the held VPD is left after the fall. A VPA step of 0.2 V in 500 ns at VRAMP 1.5 V moves VPD by 13.7 mV to 17.6 mV, about 0.1 dB of output power.
 
-*Transistors, extracted core, tt, VPA 2.4 V, from the ramp testbench in the CI run of 1bad538. `make loop-plots` makes it anew; the caption names the run.*
+![ramped burst](ramp_burst.png)
 
-The loop's gain crosses unity at 1.1 MHz to 2.4 MHz at code 11 and VRAMP 1.5 V, and at a few kilohertz with no carrier. Its phase margin is at least 63 degrees over every case of the loop testbench: no carrier, code 00 and code 11, VPD decoupling of 200 pF and 1 nF, VPA 1.9 V and 2.4 V, and VRAMP 1.5 V and 0.4 V.
+*Transistors. Top rows: the whole circuit, extracted core, tt, VPA 2.4 V, code 11, 200 pF, from the ramp_rise and ramp_fall testbenches. Bottom row: louvra_pctl alone at 760 ohm with 1 nF, from the line testbench. `make loop-plots` makes it; the caption names the runs and the commit.*
+
+The loop's gain crosses unity at 1.2 MHz to 2.8 MHz at code 11 and VRAMP 1.5 V, and at 0.97 MHz or more at VRAMP 0.75 V, and at a few kilohertz with no carrier. Its phase margin is at least 65.7 degrees over every case of the loop testbench: no carrier, code 00 and code 11, VPD decoupling of 200 pF and 1 nF, VPA 1.9 V and 2.4 V, and VRAMP 1.5 V, 0.75 V and 0.4 V. At the four crossings of the specification's ranges (design notes) the margin is at least 67.5 degrees.
 
 ![power-control loop gain and closed-loop response](loop_gain.png)
 
-*Transistors, louvra_pctl alone with a resistor for the stage, from the loop testbench at tt in the CI run of 1bad538. `make loop-plots` makes it anew; the caption names the run.*
+*Transistors, louvra_pctl alone with a resistor for the stage, from the loop testbench at tt. `make loop-plots` makes it; the caption names the run and the commit.*
 
-The loop as it stands has four known faults, each an open row or item on the pending list:
-- Its bias reference takes some microseconds to settle after EN or DVDD rises, so with VRAMP already high VPD comes up about 0.6 us late at tt and later at the slow corners. The host must raise EN with VRAMP at 0 and start the ramp no sooner than 500 ns later.
-- On the way down VPD lags VRAMP, and 25% (tt) to 48% (ss_hot) of the held envelope is left when a 1 us fall ends, so the fall should take several microseconds.
-- A VPA step of 0.2 V in 500 ns moves VPD by 20 mV to 51 mV, about 0.1 dB to 0.3 dB of output power.
-- The top of a 1 us ramp overshoots by 2.6% at ss_hot.
+The loop as it stands has these known limits, each an open row on the pending list:
+- At VPA 1.8 V the pass gate's clamp runs short of headroom, so a ramp starts late and VPD's first rise is up to 2 times steeper than VRAMP's (ff_cold). The output still follows VRAMP without reversal.
+- The gate drive gives 41 uA (ss_cold) to 58 uA (ff_cold) for 100 mV of VPD error, against 60 uA in the plan. Ramps of 1 us are not limited by it.
+- Mismatch spreads VPD by a sigma of 1.6% at VRAMP 0.4 V, against 2% for the tracking as a whole.
+- With no carrier and VRAMP high, the loop holds VPD within about 2.5% of its target but at ff_cold runs a slow relaxation cycle between the boost's thresholds. At the end of the burst testbench's 500 ns carrier gap VPA draws 6.2 uA (tt) to 18.0 uA (ss_hot), against 10 uA.
+- 280 ns after the carrier returns from that gap, VPD is still up to 2.6% below its target (ss_cold), against 2%.
 
-The model estimates the spectrum of a burst ramped in 10 us against one switched on and off in a step, from its output power against VPD and the loop's closed-loop response. It is an estimate, and it leaves out the FSK modulation, the supply ripple and the stage's AM-PM. It also takes the loop as linear, which the transistors are not on the way down (see the faults above), so the ramped burst's skirt is the loop's best case.
+The model estimates the spectrum of a burst ramped in 10 us against one switched on and off in a step, from its output power against VPD and the loop's closed-loop response. It is an estimate, and it leaves out the FSK modulation, the supply ripple and the stage's AM-PM. It also takes the loop as linear. The lower panels set the ramp testbenches' own 1 us burst, with the envelope's amplitude and phase from the transistors, beside the model's estimate for the same 1 us ramps.
 
-![burst spectrum estimate](ramp_spectrum.png)
+![burst spectrum, model estimate and ramp testbenches](ramp_spectrum.png)
 
-*Model, tt, with the loop's response from the loop testbench, both from the CI run of 1bad538. `make loop-plots` makes it anew; the caption names the run.*
+*Model at tt with the loop's response from the loop testbench, and transistors from the ramp testbenches at tt and VPA 2.4 V. `make loop-plots` makes it; the caption names the runs and the commit.*
 
 ### Power codes
 
@@ -142,7 +145,7 @@ PSET1 and PSET0 may change at any time, also while the PA transmits, and need no
 
 ### Shutdown
 
-EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. EN low also turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws well under the 1 uA that the burst testbench holds it to (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open and VPA draws well under 10 uA (see Results).
+EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. The loop ignores EN low pulses shorter than about 8 ns, so a glitch on EN does not drop VPD under load. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. EN low also turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws under the 1 uA that the burst testbench holds it to once the discharge has died away (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open, and at VPA 2.4 V with VRAMP at DVDD VPA draws 6.2 uA (tt) to 18.0 uA (ss_hot) at the end of a 500 ns gap, mostly the loop holding VPD (see the loop's limits above).
 
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up testbench holds both drains within their limits at every corner.
 
@@ -190,24 +193,24 @@ The output spectrum at tt holds the second harmonic 57.6 dB and the third 50.1 d
 
 ## Model
 
-The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes the output curves, the C-V curve and the network from simulations of the blocks at the same corner. It runs the pa testbench once, which gives both the transistor figures and the main unit's gate waveform for the edges, and prints the difference in drain efficiency. The specification allows 4 points. The tables below come from the model bench runs of `make model-plots` at 7a06d49, with the extracted core.
+The Class E model is a Python package (model/) that follows the reference chapter's equations. Its ideal solver returns the shunt-C design at 50% duty (V_max = 3.562 VDD, R = 0.1836/(wC1), Pout = 0.5768 VDD²/R and a load of 1.52R at 49.05 degrees) and the maximum Class E frequency. Its waveform solver finds the periodic steady state of the real stage by harmonic balance at the drain over 64 harmonics: the switch follows its output curves with linear gate edges, the drain capacitance follows its C-V curve, and the network is its own admittance at every harmonic from its S-parameters. The model bench takes the output curves, the C-V curve and the network from simulations of the blocks at the same corner. It runs the pa testbench once, which gives both the transistor figures and the main unit's gate waveform for the edges, and prints the difference in drain efficiency. The specification allows 4 points. The table below comes from the model testbench in the CI run of commit 90bbbc2, with the extracted core and the stage fed from VPD with VRAMP at DVDD, so drain efficiency counts the pass device's loss.
 
 | Corner | Model Pout | Transistor Pout | Model drain eff. | Transistor drain eff. | Difference | Switch edges, rise and fall (ps) |
 |---|---|---|---|---|---|---|
-| tt | 11.51 dBm | 11.37 dBm | 69.5% | 68.7% | 0.7 points | 126, 88 |
-| ss_hot | 11.22 dBm | 11.05 dBm | 66.0% | 64.4% | 1.5 points | 146, 112 |
-| ss_cold | 11.48 dBm | 11.27 dBm | 70.1% | 69.2% | 0.9 points | 149, 92 |
-| ff_cold | 11.90 dBm | 11.79 dBm | 72.2% | 72.0% | 0.3 points | 110, 70 |
+| tt | 11.30 dBm | 11.16 dBm | 67.3% | 66.7% | 0.6 points | 125, 88 |
+| ss_hot | 10.98 dBm | 10.82 dBm | 63.7% | 62.3% | 1.4 points | 145, 112 |
+| ss_cold | 11.28 dBm | 11.08 dBm | 68.1% | 67.3% | 0.8 points | 149, 92 |
+| ff_cold | 11.74 dBm | 11.62 dBm | 70.3% | 70.1% | 0.2 points | 110, 70 |
 
 The model runs high everywhere, by 0.1 dB to 0.2 dB and up to 1.5 points. It takes the switch at the bias block's DC VCAS, where the transistors see VCAS dip by about 8% while they conduct, and its switch is quasi-static, so the charge that MID exchanges through the thick device costs it nothing.
 
 ![model against transistors](model_vs_transistors.png)
 
-*Model and transistors (extracted core) at each corner. Made by `make model-plots`; the title names the run.*
+*Model and transistors (extracted core) at each corner, from the model testbench in the CI run of 90bbbc2. `make model-plots` makes it anew; the title names the run.*
 
 ### Supply and power control in the model
 
-The model takes its supply from a DC run of louvra_pctl alone at the same corner, with the stage's DC current as the load. At full power the loop is saturated, and the model runs at VPA less the pass device's dropout at the stage's own current, which it finds by iterating, because the stage's current depends on VPD in turn. In regulation it runs at the VPD that the loop gives at that current. Drain efficiency is counted from VPA, as in the pa testbench, so the pass device's loss and the loop's own VPA current are included. The tables above predate the loop. In the signoff run of the design with the loop (commit 1bad538), the model agrees with the transistors within 0.65, 1.58, 0.85 and 0.23 points of drain efficiency at tt, ss_hot, ss_cold and ff_cold, and within 0.10, 0.10, 0.15 and 0.08 dB of output power at VRAMP 0.75 V and 1.5 V, where the project allows 0.5 dB.
+The model takes its supply from a DC run of louvra_pctl alone at the same corner, with the stage's DC current as the load. At full power the loop is saturated, and the model runs at VPA less the pass device's dropout at the stage's own current, which it finds by iterating, because the stage's current depends on VPD in turn. In regulation it runs at the VPD that the loop gives at that current. Drain efficiency is counted from VPA, as in the pa testbench, so the pass device's loss and the loop's own VPA current are included. In the same CI run the model agrees with the transistors within 0.10 dB (tt), 0.13 dB (ss_hot), 0.16 dB (ss_cold) and 0.08 dB (ff_cold) of output power at VRAMP 0.75 V and 1.5 V, where the project allows 0.5 dB.
 
 ### Noise floor estimate
 
@@ -232,67 +235,92 @@ The seven units stand side by side in one row, each a column with the last stage
 
 ## Results
 
-Rows are at VPA 1.8 V, 0 dBm in, code 11 and VRAMP at DVDD unless the row says otherwise. The switch core is the drawn core, extracted with capacitance only, and the other blocks, the power-control loop among them, are schematics with estimated wire loads. The table comes from the CI run of commit 1bad538 on a clean clone (`.ci/run`, 59 min on 8 cores), in which signoff/louvra.toml ended SIGNOFF OPEN with the five rows of signoff/pending open and signoff/louvra_core.toml ended SIGNOFF PASS.
+Rows are at VPA 1.8 V, 0 dBm in, code 11 and VRAMP at DVDD unless the row says otherwise. The switch core is the drawn core, extracted with capacitance only, and the other blocks, the power-control loop among them, are schematics with estimated wire loads. The table comes from the CI run of commit 90bbbc2 on a clean clone (`.ci/run`, 47.5 min on 8 cores), in which signoff/louvra.toml ended SIGNOFF OPEN with exactly the seven rows of signoff/pending open, and signoff/louvra_core.toml and signoff/louvra_crossings.toml ended SIGNOFF PASS.
 
 <!-- results table: begin -->
 
-Generated by scripts/results_table.py from `signoff run signoff/louvra.toml` at commit 1bad538.
+Generated by scripts/results_table.py from `signoff run signoff/louvra.toml` at commit 90bbbc2.
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| Output power into 50 ohms | at least 9 | 10.81 | dBm | ss_hot | extracted core |
-| Rated output power | at least 10 | 11.17 | dBm | tt | extracted core |
+| Output power into 50 ohms | at least 9 | 10.82 | dBm | ss_hot | extracted core |
+| Rated output power | at least 10 | 11.16 | dBm | tt | extracted core |
 | Output cycles missing or extra against the input | at least 0, at most 0 | 0 | cycles | tt | extracted core |
-| Drain efficiency, Pout over PA supply power | at least 40 | 62.14 | % | ss_hot | extracted core |
-| Total efficiency, Pout over all supply power | at least 30 | 53.28 | % | ss_hot | extracted core |
-| Total supply power | at most 50 | 31.84 | mW | tt vpa=2.4 | extracted core |
-| Second harmonic at the 50 ohm output | at most -25 | -41.82 | dBc | ff_cold | extracted core |
-| Third harmonic at the 50 ohm output | at most -25 | -46.11 | dBc | ss_cold | extracted core |
-| Peak drain voltage of the g5v0d10v5 devices over a whole burst, PA VDD 2.4 V | at most 9.5 | 7.082 | V | ff_cold vpa=2.4 | extracted core |
-| Peak drain voltage of the nfet_01v8 devices over a whole burst, PA VDD 2.4 V | at most 1.98 | 1.49 | V | ff_cold vpa=2.4 | extracted core |
+| Drain efficiency, Pout over PA supply power | at least 40 | 62.27 | % | ss_hot | extracted core |
+| Total efficiency, Pout over all supply power | at least 30 | 53.29 | % | ss_hot | extracted core |
+| Total supply power | at most 50 | 31.87 | mW | tt vpa=2.4 | extracted core |
+| Second harmonic at the 50 ohm output | at most -25 | -41.81 | dBc | ff_cold | extracted core |
+| Third harmonic at the 50 ohm output | at most -25 | -46.04 | dBc | ss_cold | extracted core |
+| Peak drain voltage of the g5v0d10v5 devices over a whole burst, PA VDD 2.4 V | at most 9.5 | 6.374 | V | ff_cold vpa=2.4 | extracted core |
+| Peak drain voltage of the nfet_01v8 devices over a whole burst, PA VDD 2.4 V | at most 1.98 | 1.393 | V | ff_cold vpa=2.4 | extracted core |
 | Phase margin of the self-biased buffer's feedback loop | at least 60 | 89.71 | deg | ss_hot | schematic |
 | Buffer bias settled within 10 mV after DVDD reaches 90% | at most 1000 | 14.31 | ns | ss_cold | schematic |
-| Model against transistors, drain efficiency | at most 4 | 1.58 | points | ss_hot | model bench, extracted core |
-| Peak g5v0d10v5 drain voltage over a burst, mismatch samples | at most 9.5 | 5.875 | V | tt vpa=2.4 sample 8 | extracted core |
+| Model against transistors, drain efficiency | at most 4 | 1.45 | points | ss_hot | model bench, extracted core |
+| Peak g5v0d10v5 drain voltage over a burst, mismatch samples | at most 9.5 | 5.984 | V | tt vpa=2.4 sample 1 | extracted core |
 | Peak nfet_01v8 drain voltage over a burst, mismatch samples | at most 1.98 | 1.244 | V | tt vpa=2.4 sample 8 | extracted core |
-| Stretch: drain efficiency at typical, extracted core | at least 55 | 66.74 | % | tt | extracted core |
-| Stretch: second harmonic at typical | at most -30 | -57.49 | dBc | tt | extracted core |
-| Stretch: third harmonic at typical | at most -30 | -50.43 | dBc | tt | extracted core |
-| Peak voltage on one C0 MIM over a burst, with the whole DC on that MIM | at most 5 | 3.907 | V | ff_cold vpa=2.4 | extracted core |
-| VPA current with EN high after a long carrier gap | at most 10 | 1290 | uA | tt vpa=2.4 | extracted core |
-| VPA current with EN low and the carrier present | at most 1 | 361.5 | uA | ss_cold vpa=2.4 | extracted core |
-| Peak g5v0d10v5 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 9.5 | 0.08396 | V | ff_cold vpa=2.4 | extracted core |
-| Peak nfet_01v8 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 1.98 | 0.1091 | V | ff_cold vpa=2.4 | extracted core |
-| Output power with the main unit alone | at least 1, at most 4.5 | 3.193 | dBm | tt pset0=0 pset1=0 | extracted core |
-| Output power with the main unit and slice 0 | at least 8.5, at most 10.3 | 9.622 | dBm | tt pset0=1 pset1=0 | extracted core |
+| Stretch: drain efficiency at typical, extracted core | at least 55 | 66.7 | % | tt | extracted core |
+| Stretch: second harmonic at typical | at most -30 | -57.51 | dBc | tt | extracted core |
+| Stretch: third harmonic at typical | at most -30 | -50.35 | dBc | tt | extracted core |
+| Peak voltage on one C0 MIM over a burst, with the whole DC on that MIM | at most 5 | 3.831 | V | ff_cold vpa=2.4 | extracted core |
+| VCAS over DVDD with EN high, bias block alone | at least 0.95 | 0.9581 |  | ss_cold | schematic |
+| VPA current with EN high after a long carrier gap | at most 10 | 17.96 | uA | ss_hot vpa=2.4 | extracted core |
+| VPA current with EN low and the carrier present, once VPD has discharged below 50 mV | at most 1 | 0.8184 | uA | ss_hot vpa=2.4 | extracted core |
+| VPD against 1.07 VRAMP at the moment EN falls | at least -2, at most 2 | -2.582 | % | ss_cold vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 9.5 | 6.146 | V | ff_cold vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage while DVDD ramps with EN tied to it, PA VDD 2.4 V | at most 1.98 | 1.373 | V | ff_cold vpa=2.4 | extracted core |
+| Output power with the main unit alone | at least 1, at most 4.5 | 3.192 | dBm | tt pset0=0 pset1=0 | extracted core |
+| Output power with the main unit and slice 0 | at least 8.5, at most 10.3 | 9.619 | dBm | tt pset0=1 pset1=0 | extracted core |
 | Output power with the main unit and slice 1 | at least 10.3, at most 11.3 | 10.72 | dBm | tt pset0=0 pset1=1 | extracted core |
-| Steady-state thick drain peak at each power code, PA VDD 2.4 V | at most 9.5 | 5.579 | V | tt pset0=1 pset1=1 vpa=2.4 | extracted core |
-| Peak g5v0d10v5 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 9.5 | 6.784 | V | ff_cold vpa=2.4 | extracted core |
-| Peak nfet_01v8 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 1.98 | 1.461 | V | ff_cold vpa=2.4 | extracted core |
+| Steady-state thick drain peak at each power code, PA VDD 2.4 V | at most 9.5 | 5.574 | V | tt pset0=1 pset1=1 vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 9.5 | 6.589 | V | ff_cold vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage with PSET stepped from 11 to 00 and back at four carrier phases, PA VDD 2.4 V | at most 1.98 | 1.431 | V | ff_cold vpa=2.4 | extracted core |
 | Drain impedance of the network at f0 against Z_net = 97.8 + j93.0 ohm, in percent of \|Z_net\| | at most 4 | 3.373 | % | ss_hot | schematic |
 | Impedance magnitude of the network at the drain at 2f0, RFOUT at 50 ohm | at least 220 | 296.6 | ohm | ff_cold | schematic |
 | Impedance magnitude of the network at the drain at 3f0, RFOUT at 50 ohm | at least 320 | 532.4 | ohm | ff_cold | schematic |
 | Dissipative loss of the network at f0 from the drain to a 50 ohm load | at most 0.95 | 0.8723 | dB | ss_cold | schematic |
 | Reflection looking into RFOUT at f0 with the drain at the conjugate of Z_net | at most -15 | -18.8 | dB | ff_cold | schematic |
 | On-resistance of the switch at 10 mA with VCAS from the bias block, as the model takes it | at most 10 | 9.322 | ohm | ss_hot | model bench, extracted core |
-| Phase margin of the power-control loop, worst over load, VPD decoupling and VPA | at least 60 | 63.78 | deg | ff_cold | schematic |
-| Unity-gain frequency of the power-control loop at code 11, lowest case | at least 1 | 1.127 | MHz | ss_hot | schematic |
-| VPD against 1.07 VRAMP in regulation, VPA 1.8 V | at least -2, at most 2 | 1.873 | % | ss_hot vramp=0.4 | extracted core |
-| Output power with EN high and VRAMP at 0 | at most -20 | -25.14 | dBm | ff_cold vramp=0 | extracted core |
-| VPA - VPD with VRAMP at DVDD, the loop saturated, VPA 1.8 V | at most 60 | 52.51 | mV | ss_hot | extracted core |
-| Output power spread at VRAMP 1.5 V over VPA 1.8 V, 2.1 V and 2.4 V | at most 0.3 | 0.007661 | dB | ff_cold | extracted core |
-| Lowest output power at VRAMP 1.5 V over VPA 1.8 V, 2.1 V and 2.4 V | at least 9.5 | 10.14 | dBm | ss_hot | extracted core |
-| VPD overshoot over its held value after a 1 us raised-cosine ramp to VRAMP 1.5 V | at most 2 | 2.597 | % | ss_hot vpa=2.4 | extracted core |
-| VPD error against its held value from 500 ns after the ramp to the end of the hold | at most 1 | 0.05303 | % | ss_hot vpa=2.4 | extracted core |
-| Reversals of the RFOUT envelope during the rising and falling ramps | at most 0 | 0 | reversals | tt vpa=2.4 | extracted core |
-| VPD movement while VPA steps from 2.4 V to 2.2 V in 500 ns during the hold | at most 20 | 50.58 | mV | ss_hot vpa=2.4 | extracted core |
-| RFOUT envelope left once VRAMP has fallen back to 0, in percent of the held envelope | at most 10 | 48.33 | % | ss_hot vpa=2.4 | extracted core |
-| Peak g5v0d10v5 drain voltage over the whole ramped burst | at most 9.5 | 4.806 | V | ff_cold vpa=2.4 | extracted core |
-| Peak nfet_01v8 drain voltage over the whole ramped burst | at most 1.98 | 1.207 | V | ff_cold vpa=2.4 | extracted core |
-| VPD when EN rises 1 us after it fell with VRAMP high | at most 0.05 | 0.0001952 | V | ss_hot vpa=2.4 | extracted core |
-| Output power after the restart, VCAS settled, VRAMP still at 0 | at most -20 | -24.45 | dBm | ff_cold vpa=2.4 | extracted core |
+| Phase margin of the power-control loop, worst over load, VPD decoupling and VPA | at least 60 | 65.68 | deg | ff_cold | schematic |
+| Unity-gain frequency of the power-control loop at code 11, lowest case | at least 1 | 1.2 | MHz | ss_hot | schematic |
+| VPD against 1.07 VRAMP in regulation, VPA 1.8 V | at least -2, at most 2 | -0.5066 | % | ss_hot vramp=0.4 | extracted core |
+| VPD against 1.07 VRAMP at VRAMP 0.4 V and 1.5 V, 150 ohm, VPA 2.4 V, mismatch samples | at least -2, at most 2 | -3.21 | % | tt vpa=2.4 sample 25 | schematic |
+| Output power with EN high and VRAMP at 0 | at most -20 | -25.83 | dBm | tt vramp=0 | extracted core |
+| VPA - VPD with VRAMP at DVDD, the loop saturated, VPA 1.8 V | at most 60 | 50.68 | mV | ss_hot | extracted core |
+| Output power spread at VRAMP 1.5 V over VPA 1.8 V, 2.1 V and 2.4 V | at most 0.3 | 0.01162 | dB | ss_hot | extracted core |
+| Lowest output power at VRAMP 1.5 V over VPA 1.8 V, 2.1 V and 2.4 V | at least 9.5 | 10.12 | dBm | ss_hot | extracted core |
+| Unity-gain frequency of the power-control loop at code 11 and VRAMP 0.75 V, lowest case | at least 0.7 | 0.9749 | MHz | ss_hot | schematic |
+| Current pulling the pass gate towards VPA with VPD 100 mV above regulation, lower of 150 ohm and 760 ohm | at least 60 | 41.02 | uA | ss_cold vpa=2.4 | schematic |
+| Current pulling the pass gate towards VSS with VPD 100 mV below regulation, lower of 150 ohm and 760 ohm | at least 60 | 40.74 | uA | ss_cold vpa=2.4 | schematic |
+| VPD movement while VPA steps from 2.4 V to 2.2 V in 500 ns, VRAMP 1.5 V, 150 ohm, 200 pF | at most 20 | 17.6 | mV | ss_hot vpa=2.4 | schematic |
+| Time from EN to VPD within 2% of its final value, VRAMP 1.5 V, 150 ohm, 200 pF | at most 1000 | 636 | ns | ss_cold vpa=2.4 | schematic |
+| Largest VPD slope over that of 1.07 VRAMP on a 1 us rising ramp to 1.5 V, 760 ohm, 1 nF, VPA 2.4 V | at most 1.5 | 1.387 |  | ss_hot vpa=2.4 | schematic |
+| Largest VPD slope over that of 1.07 VRAMP on a 1 us rising ramp to 1.5 V, 760 ohm, 1 nF, VPA 1.8 V | at most 1.5 | 2.039 |  | ff_cold vpa=1.8 | schematic |
+| Largest VPD slope over that of 1.07 VRAMP on a 1 us falling ramp from 1.5 V, 760 ohm, 1 nF | at most 1.5 | 0.8853 |  | tt vpa=1.8 | schematic |
+| Delay of VPD's half-height crossing after that of 1.07 VRAMP, rising ramp, 760 ohm, 1 nF | at most 250 | 32.63 | ns | ss_cold vpa=1.8 | schematic |
+| Delay of VPD's half-height crossing after that of 1.07 VRAMP, falling ramp, 760 ohm, 1 nF | at most 250 | 57.92 | ns | ss_hot vpa=1.8 | schematic |
+| VPD left when a 1 us falling ramp ends, in percent of the held VPD, 760 ohm, 1 nF | at most 10 | 7.896 | % | ss_cold vpa=1.8 | schematic |
+| VPD overshoot over its held value after a 1 us rising ramp, 760 ohm, 1 nF | at most 2 | 0.642 | % | ff_cold vpa=1.8 | schematic |
+| Pass gate 300 ns after EN against its rest just before the ramp, VRAMP 0 | at most 50 | 37.17 | mV | ss_hot vpa=2.4 | schematic |
+| Pass gate 300 ns after EN against its rest just before the ramp, VRAMP 0, VPA 1.8 V | at most 50 | 61.89 | mV | ss_hot vpa=1.8 | schematic |
+| Time from EN to the loop's bias within 5% of its final current | at most 100 | 96 | ns | ss_hot vpa=2.4 | schematic |
+| VPD overshoot over its held value after a 1 us raised-cosine ramp to VRAMP 1.5 V | at most 2 | 0.1439 | % | tt vpa=2.4 | extracted core |
+| VPD error against its held value from 500 ns after the ramp to the end of the run | at most 1 | 0.06091 | % | tt vpa=2.4 | extracted core |
+| Reversals of the RFOUT envelope during the rising ramp | at most 0 | 0 | reversals | tt vpa=2.4 | extracted core |
+| Reversals of the RFOUT envelope during the falling ramp | at most 0 | 0 | reversals | tt vpa=2.4 | extracted core |
+| Largest slope of the RFOUT envelope's cycle amplitudes over that of VRAMP scaled to them, rising ramp | at most 1.5 | 1.071 |  | tt vpa=2.4 | extracted core |
+| Largest slope of the RFOUT envelope's cycle amplitudes over that of VRAMP scaled to them, falling ramp | at most 1.5 | 1.108 |  | tt vpa=2.4 | extracted core |
+| Delay of the RFOUT envelope's half-height crossing after that of VRAMP, rising ramp | at most 250 | 23.77 | ns | ss_hot vpa=2.4 | extracted core |
+| Delay of the RFOUT envelope's half-height crossing after that of VRAMP, falling ramp | at most 250 | 31.71 | ns | ss_hot vpa=2.4 | extracted core |
+| RFOUT envelope left once VRAMP has fallen back to 0, in percent of the held envelope | at most 10 | 1.987 | % | ss_hot vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage over the rising ramp and its hold | at most 9.5 | 4.656 | V | tt vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage over the rising ramp and its hold | at most 1.98 | 1.107 | V | tt vpa=2.4 | extracted core |
+| Peak g5v0d10v5 drain voltage over the hold and the falling ramp | at most 9.5 | 5.159 | V | tt vpa=2.4 | extracted core |
+| Peak nfet_01v8 drain voltage over the hold and the falling ramp | at most 1.98 | 1.452 | V | tt vpa=2.4 | extracted core |
+| VPD when EN rises 1 us after it fell with VRAMP high | at most 0.05 | 0.0001985 | V | ss_hot vpa=2.4 | extracted core |
+| Output power after the restart, VCAS settled, VRAMP still at 0 | at most -20 | -27.18 | dBm | tt vpa=2.4 | extracted core |
 | Peak VPD while DVDD is absent, PA VDD 2.4 V | at most 0.05 | 1.974e-08 | V | ss_hot vpa=2.4 | extracted core |
-| Largest output power difference between the model and the pa testbench at VRAMP 0.75 V and 1.5 V | at most 0.5 | 0.1494 | dB | ss_cold | model bench, extracted core |
+| VPD against 1.07 VRAMP when the carrier arrives after power-up | at least -2, at most 2 | -1.806 | % | ss_cold vpa=2.4 | extracted core |
+| Largest output power difference between the model and the pa testbench at VRAMP 0.75 V and 1.5 V | at most 0.5 | 0.163 | dB | ss_cold | model bench, extracted core |
 
 <!-- results table: end -->
 

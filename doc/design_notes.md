@@ -355,7 +355,22 @@ The drain peaks agree within 5 mV, the slope ratios within 0.024 and the lags an
 ## Regulated runs shortened
 A regulating pa run starts from the loop's no-load operating point and first lets VPD settle on the stage's load. The first cut gave it 480 ns. The pa testbench was run at tt, VPA 1.8 V, VRAMP 1.5 V and code 11 with 480 ns, 280 ns and 180 ns (`--at regulate_time=...`): the output power was 10.399 dBm, 10.396 dBm and 10.388 dBm, and the tracking error -0.18%, -0.21% and -0.29%. The testbench now gives 280 ns. The flat testbench takes its cycles from 400 ns instead of 600 ns. Run both ways at tt (`signoff sim signoff/louvra.toml flat --corner tt --at settle_time=...`), it gave a lowest output power of 10.396 dBm against 10.399 dBm and a spread of 0.010 dB against 0.009 dB.
 
-The largest time step of 5 ps was also tried at 10 ps. At tt, VPA 1.8 V and code 11 the pa testbench's figures hardly moved (10.393 dBm against 10.396 dBm at VRAMP 1.5 V, drain efficiency within 0.02 points, H3 within 0.16 dB) and each run took about 30% less time, and the flat testbench gave 10.393 dBm and 0.0098 dB. The pa testbench's known-answer tests then failed: a carrier edge missing 5 ps before the end of the measuring window went uncounted, and a -40 dBc third harmonic read 0.11 dB low. The pa and flat testbenches therefore stay at 5 ps. The burst testbench, which counts no edges, runs at 10 ps: at tt and VPA 2.4 V its peaks moved by 4 mV or less, its supply currents and discharge time by less than 0.1%, and the run took 34% less time.
+The largest time step of 5 ps was also tried at 10 ps. At tt, VPA 1.8 V and code 11 the pa testbench's figures hardly moved (10.393 dBm against 10.396 dBm at VRAMP 1.5 V, drain efficiency within 0.02 points, H3 within 0.16 dB) and each run took about 30% less time, and the flat testbench gave 10.393 dBm and 0.0098 dB. The pa testbench's known-answer tests then failed: a carrier edge missing 5 ps before the end of the measuring window went uncounted, and a -40 dBc third harmonic read 0.11 dB low. The pa and flat testbenches therefore stay at 5 ps. The testbenches that count no edges were run at tt and VPA 2.4 V at 5 ps, 10 ps and 20 ps (`--at max_step=...`):
+
+| Testbench | Figures at the longer step against 5 ps | Step kept |
+|---|---|---|
+| burst | 10 ps: peaks within 4 mV, currents and discharge time within 0.1%; 20 ps: thick peak 7 mV and thin peak 3.5 mV higher than at 10 ps, idle and off current and discharge time unchanged | 20 ps |
+| restart | 10 ps: output -27.09 dBm against -27.07 dBm; 20 ps: -27.15 dBm, VPD and VCAS unchanged | 20 ps |
+| powerup | 10 ps: thin peak 10 mV lower, VPD and idle current unchanged; 20 ps: thin peak 13 mV lower | 10 ps |
+| ramp_rise, ramp_fall | 20 ps: the envelope's slope ratio 1.34 and 1.39 against 1.05 to 1.07, numerical noise on the cycle amplitudes | 10 ps |
+
+The 20 ps burst run took 403 s against 550 s to 820 s at 10 ps, and the restart 361 s against 1087 s at 5 ps, on a loaded machine.
+
+## Whole-circuit ramps at two corners
+The first CI run of the second cut (commit 593d8cc) spent about 2200 s of one thread on each ramp half over the four corners. The line testbench judges the loop's ramps at every corner on the cell alone, at the hardest load, so the whole-circuit halves now run at tt and at ss_hot, where the loop's unity gain is lowest, and their rows say so.
+
+## Two make targets rebuilt the layout under each other
+`make datasheet-plots` and `make loop-plots` were started side by side. loop-plots depends on the layout, whose recipe began with `rm -rf build/layout`, so the datasheet's first three sweeps found no extracted core and printed no figures. The layout target now builds build/layout/louvra_core_pex.spice from its sources and does nothing while that file is newer than them.
 
 ## Power-up with the loop running
 On the second cut, VPD rises from VSS at about 5 V/us after power-up, the gate driver's current into the Miller capacitor, so with the carrier at 490 ns the power-up testbench caught VPD at 1.09 V of its 1.93 V (tt). The carrier now arrives at 900 ns and the run ends at 1000 ns. At tt and VPA 2.4 V VPD is 1.929 V, 0.25% above 1.07 VRAMP, when the carrier arrives, and the thick drain peak is 5.51 V. The burst testbench's off window likewise starts once VPD has discharged below 50 mV, and the charge that the discharge draws from VPA is printed beside it.
@@ -374,3 +389,8 @@ Every case has the right loop sign, and the worst margins are at 760 ohm with 1 
 
 ## The model testbench's own runs
 The model testbench started its pa and block runs two at a time beside the corners that signoff already runs side by side, which put more ngspice runs than cores on the machine. It now runs them one after another.
+
+## CI time of the second cut
+`.ci/run` on a clean clone of commit 90bbbc2 with an empty HOME took 47.5 min on 8 cores (2852 s) with nothing else running: 1.7 min of pytest, 38.7 min of the models configuration's rows (signoff/louvra.toml), 4.3 min of its four planted faults and about 2 min of the crossings configuration. That misses the 30 minutes aimed at. The rows' ngspice runs took 17466 s of one thread in all, so the machine was busy for the whole spec stage. The three longest runs were the flat testbench at ff_cold (637 s), at tt (602 s) and at ss_hot (582 s), each three regulated pa transients one after another, followed by the ramp_rise half at tt (567 s). The first CI run of the second cut (593d8cc) took 78 min, but scratch runs shared the machine with it. From there the burst, restart and power-up testbenches took longer time steps, the whole-circuit ramps ran at two corners, and the VCAS fault moved to a testbench of seconds, which cut the faults from 15 min to 4.3 min. The rest of the time is the burst testbench's eight locked mismatch samples (about 400 s each), the regulated pa runs of the pa, flat and model testbenches (32 transients of 400 ns at a 5 ps step), and the four corners of each whole-circuit testbench. Some of that work is done twice: the pa testbench's run at VRAMP 1.5 V and VPA 1.8 V is run again by the flat and the model testbenches, and the model testbench's full-power run repeats the pa testbench's, so sharing those runs is the next lever. The open item ci_time on the pending list keeps the target.
+
+In the same run the supply power at tt and VPA 2.4 V is 31.9 mW. With VPD capped at 1.07 DVDD, the burst's drain peaks at VPA 2.4 V are 5.18 V to 6.37 V (thick) and 0.98 V to 1.39 V (thin), the PSET steps reach 6.59 V (thick, ff_cold), and the steady thick peak at code 11 is 5.57 V at tt.
