@@ -86,9 +86,11 @@ def read_figures(log, names=FIGURES):
             raise PlotError(f"{log} has no line '{name} = ...'")
         values = set()
         for word in words:
-            if not re.fullmatch(rf"\s*{NUMBER}\s*", word):
+            # a meas prints its window after the value, as 'from= ... to= ...' or 'at= ...'
+            match = re.fullmatch(rf"\s*({NUMBER})((?:\s+(?:from|to|at)=\s*{NUMBER})*)\s*", word)
+            if not match:
                 raise PlotError(f"{log}: '{name} ={word}' is not a number")
-            values.add(float(word))
+            values.add(float(match[1]))
         if len(values) > 1:
             raise PlotError(f"{log} prints {name} with {len(values)} different values")
         value = values.pop()

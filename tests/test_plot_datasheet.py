@@ -124,6 +124,21 @@ def test_garbled_figure_fails(tmp_path, word):
         plot_datasheet.read_run(folder, CORNERS)
 
 
+def test_meas_window_after_a_figure_is_read(tmp_path):
+    folder = write_run(tmp_path, "tt", 1.8, 1, 1)
+    text = "pout_dbm              =  1.137000e+01 from=  1.025140e-07 to=  1.200000e-07\n" + log(11.37, 68.7, 58.4)
+    (folder / "run.log").write_text(text)
+    assert plot_datasheet.read_run(folder, CORNERS).figures["pout_dbm"] == pytest.approx(11.37)
+
+
+def test_meas_window_with_another_value_fails(tmp_path):
+    folder = write_run(tmp_path, "tt", 1.8, 1, 1)
+    text = "pout_dbm = 11.5 from= 1e-07 to= 1.2e-07\n" + log(11.37, 68.7, 58.4)
+    (folder / "run.log").write_text(text)
+    with pytest.raises(plot_datasheet.PlotError, match="different values"):
+        plot_datasheet.read_run(folder, CORNERS)
+
+
 def test_two_values_of_a_figure_fail(tmp_path):
     folder = write_run(tmp_path, "tt", 1.8, 1, 1)
     (folder / "run.log").write_text(log(11.37, 68.7, 58.4) + "pout_dbm = 11.5\n")
