@@ -184,14 +184,18 @@ def plot(folders, commands, version, path):
                     "and back, transistors", fontsize=10)
     runs = [("ramp_rise", commands["rise"], folders["rise"]), ("ramp_fall", commands["fall"], folders["fall"]),
             ("line", commands["line"], folders["line"])]
-    text = "\n".join(runs_text(runs)) + f"\ncommit {version}. " + summary(rise.figures, fall.figures, values["line"])
-    note = wrap(text)
-    figure.supxlabel(note, x=0.01, ha="left", fontsize=7, color="0.25", multialignment="left")
-
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    note = save_with_caption(figure, runs, version, summary(rise.figures, fall.figures, values["line"]), path)
     return values, note
+
+
+def save_with_caption(figure, runs, version, figures_text, path, dpi=DPI):
+    """The caption naming each run and the commit under the plot, then the PNG."""
+    note = wrap("\n".join(runs_text(runs)) + f"\ncommit {version}. " + figures_text)
+    figure.supxlabel(note, x=0.01, ha="left", fontsize=7, color="0.25", multialignment="left")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=dpi)
+    plt.close(figure)
+    return note
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ import numpy as np
 
 import ramp_envelope
 from plot_datasheet import PlotError, commit
-from plot_ramp import check_command, held_vramp, project_folder, read_edge, runs_text, wrap
+from plot_ramp import check_command, held_vramp, project_folder, read_edge, save_with_caption
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import ramp  # noqa: E402
@@ -267,11 +267,7 @@ def plot(folders, commands, version, path, level=1.5, ramp_s=10e-6, hold_s=50e-6
                     "the held level, then ramp_fall from its hold on", fontsize=8)
     runs = [("model", commands["model"], folders["model"]), ("loop", commands["loop"], folders["loop"]),
             ("ramp_rise", commands["rise"], folders["rise"]), ("ramp_fall", commands["fall"], folders["fall"])]
-    note = wrap("\n".join(runs_text(runs)) + f"\ncommit {version}. " + summary(values))
-    figure.supxlabel(note, x=0.01, ha="left", fontsize=7, color="0.25", multialignment="left")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    note = save_with_caption(figure, runs, version, summary(values), path, dpi=DPI)
     return values, note
 
 
