@@ -140,17 +140,30 @@ tools:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the locked limits being included rather than run
+# Every configuration in signoff/ runs side by side, the locked limits being included rather
+# than run, and each run's output is printed once all have ended. The tests run beside them, so
+# the runs are niced to keep the tests' own ngspice runs within their time-outs.
+CHECKS = build/checks
+
 signoff: layout
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	@rm -rf $(CHECKS) && mkdir -p $(CHECKS); \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do name=$$(basename $$config .toml); \
+		{ nice -n 10 signoff run $$config > $(CHECKS)/$$name.log 2>&1; echo $$? > $(CHECKS)/$$name.rc; } & \
+	done; wait; status=0; \
+	for config in $$configs; do name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat $(CHECKS)/$$name.log; \
+		[ "$$(cat $(CHECKS)/$$name.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: tools pytest layout signoff pending
+test: tools layout
+	@mkdir -p build; { $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc; } & \
+	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	echo "== pytest"; cat build/pytest.log; [ "$$(cat build/pytest.rc)" = 0 ] || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -394,3 +394,12 @@ The model testbench started its pa and block runs two at a time beside the corne
 `.ci/run` on a clean clone of commit 90bbbc2 with an empty HOME took 47.5 min on 8 cores (2852 s) with nothing else running: 1.7 min of pytest, 38.7 min of the models configuration's rows (signoff/louvra.toml), 4.3 min of its four planted faults and about 2 min of the crossings configuration. That misses the 30 minutes aimed at. The rows' ngspice runs took 17466 s of one thread in all, so the machine was busy for the whole spec stage. The three longest runs were the flat testbench at ff_cold (637 s), at tt (602 s) and at ss_hot (582 s), each three regulated pa transients one after another, followed by the ramp_rise half at tt (567 s). The first CI run of the second cut (593d8cc) took 78 min, but scratch runs shared the machine with it. From there the burst, restart and power-up testbenches took longer time steps, the whole-circuit ramps ran at two corners, and the VCAS fault moved to a testbench of seconds, which cut the faults from 15 min to 4.3 min. The rest of the time is the burst testbench's eight locked mismatch samples (about 400 s each), the regulated pa runs of the pa, flat and model testbenches (32 transients of 400 ns at a 5 ps step), and the four corners of each whole-circuit testbench. Some of that work is done twice: the pa testbench's run at VRAMP 1.5 V and VPA 1.8 V is run again by the flat and the model testbenches, and the model testbench's full-power run repeats the pa testbench's, so sharing those runs is the next lever. The open item ci_time on the pending list keeps the target.
 
 In the same run the supply power at tt and VPA 2.4 V is 31.9 mW. With VPD capped at 1.07 DVDD, the burst's drain peaks at VPA 2.4 V are 5.18 V to 6.37 V (thick) and 0.98 V to 1.39 V (thin), the PSET steps reach 6.59 V (thick, ff_cold), and the steady thick peak at code 11 is 5.57 V at tt.
+
+## CI time: solver, the flat testbench's start and side-by-side runs
+The signoff runs used SPARSE 1.3 as ngspice's linear solver. One pa run at tt (VRAMP 1.5 V, VPA 1.8 V, code 11), run with ngspice directly on two threads, took 84.8 s with KLU against 100.6 s with SPARSE, and printed the same figures to every digit (10.391 dBm, 60.25% drain efficiency, -51.83 dBc H3, -0.239% tracking). signoff/louvra.toml now sets `.options klu` for every run.
+
+A regulating run starts from the no-carrier operating point, so the loop first has to swing PG onto the stage's load. A bench-side preload was tried for this: 160 ohm from VPD to VSS, close to the stage's DC input resistance at code 11, fading out over the first 3 ns while the stage's current builds up. In the pa testbench at tt and VPA 1.8 V it held the figures at VRAMP 1.5 V down to 60 ns of settling (10.390 dBm against 10.393 dBm with 280 ns). At VRAMP 0.4 V and 0.8 V, though, it left VPD further from its settled value than no preload did, with tracking errors of -0.68% and -0.32% after 100 ns and -0.20% and -0.17% after 300 ns, against -0.13% and -0.12% with no preload after 280 ns and -0.03% and -0.09% after 700 ns. At those levels the stage's DC resistance is nearer 90 ohm, and the slow part of the settling is not PG's swing. The pa testbench therefore keeps 280 ns without a preload. The flat testbench runs only at VRAMP 1.5 V, so it takes the preload and its cycles from 220 ns instead of 400 ns. At tt it gave a lowest output of 10.392 dBm and a spread of 0.0086 dB, against 10.396 dBm and 0.010 dB before. The ramp's fall half was also run at tt with the preload and its fall from 300 ns and 200 ns instead of 600 ns. The envelope left after the fall moved from 1.75% to 1.46% and 1.42%, and the thick peak from 5.16 V to 5.28 V, because the stage now starts at its full VPD, so that half was left as it was.
+
+The first preload line did not fade. Its conductance was written as a ternary without brackets, and ngspice read the rest of the product as the ternary's last operand, so the preload stayed on and the pa testbench showed 37% drain efficiency. Brackets around the ternary fixed it.
+
+The three configurations in signoff/ now run side by side, and the pytest tests run beside them. The signoff runs are niced so that the tests' own short ngspice runs keep within their time-outs.
