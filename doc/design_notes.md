@@ -398,7 +398,7 @@ In the same run the supply power at tt and VPA 2.4 V is 31.9 mW. With VPD capped
 ## CI time: solver, the flat testbench's start and side-by-side runs
 The signoff runs used SPARSE 1.3 as ngspice's linear solver. One pa run at tt (VRAMP 1.5 V, VPA 1.8 V, code 11), run with ngspice directly on two threads, took 84.8 s with KLU against 100.6 s with SPARSE, and printed the same figures to every digit (10.391 dBm, 60.25% drain efficiency, -51.83 dBc H3, -0.239% tracking). signoff/louvra.toml now sets `.options klu` for every run.
 
-A regulating run starts from the no-carrier operating point, so the loop first has to swing PG onto the stage's load. A bench-side preload was tried for this: 160 ohm from VPD to VSS, close to the stage's DC input resistance at code 11, fading out over the first 3 ns while the stage's current builds up. In the pa testbench at tt and VPA 1.8 V it held the figures at VRAMP 1.5 V down to 60 ns of settling (10.390 dBm against 10.393 dBm with 280 ns). At VRAMP 0.4 V and 0.8 V, though, it left VPD further from its settled value than no preload did, with tracking errors of -0.68% and -0.32% after 100 ns and -0.20% and -0.17% after 300 ns, against -0.13% and -0.12% with no preload after 280 ns and -0.03% and -0.09% after 700 ns. At those levels the stage's DC resistance is nearer 90 ohm, and the slow part of the settling is not PG's swing. The pa testbench therefore keeps 280 ns without a preload. The flat testbench runs only at VRAMP 1.5 V, so it takes the preload and its cycles from 220 ns instead of 400 ns. At tt it gave a lowest output of 10.392 dBm and a spread of 0.0086 dB, against 10.396 dBm and 0.010 dB before. The ramp's fall half was also run at tt with the preload and its fall from 300 ns and 200 ns instead of 600 ns. The envelope left after the fall moved from 1.75% to 1.46% and 1.42%, and the thick peak from 5.16 V to 5.28 V, because the stage now starts at its full VPD, so that half was left as it was.
+A regulating run starts from the no-carrier operating point, so the loop first has to swing PG onto the stage's load. A bench-side preload was tried for this: 160 ohm from VPD to VSS, close to the stage's DC input resistance at code 11, fading out over the first 3 ns while the stage's current builds up. In the pa testbench at tt and VPA 1.8 V it held the figures at VRAMP 1.5 V down to 60 ns of settling (10.390 dBm against 10.393 dBm with 280 ns). At VRAMP 0.4 V and 0.8 V, though, it left VPD further from its settled value than no preload did, with tracking errors of -0.68% and -0.32% after 100 ns and -0.20% and -0.17% after 300 ns, against -0.13% and -0.12% with no preload after 280 ns and -0.03% and -0.09% after 700 ns. At those levels the stage's DC resistance is nearer 90 ohm, and the slow part of the settling is not PG's swing. The pa testbench therefore takes the preload and 100 ns of settling only for code 11 regulating at VRAMP above 1 V, which includes VRAMP at DVDD with VPA 2.4 V, and keeps 280 ns without a preload below that and at the other codes. Run both ways at VPA 2.4 V and VRAMP at DVDD, it gave a drain peak of 5.571 V against 5.574 V, 11.930 dBm against 11.935 dBm and 31.84 mW against 31.87 mW at tt, and 5.083 V against 5.084 V and 11.189 dBm against 11.193 dBm at ss_hot. The flat testbench runs only at VRAMP 1.5 V, so it takes the preload and its cycles from 220 ns instead of 400 ns. At tt it gave a lowest output of 10.392 dBm and a spread of 0.0086 dB, against 10.396 dBm and 0.010 dB before. The ramp's fall half was also run at tt with the preload and its fall from 300 ns and 200 ns instead of 600 ns. The envelope left after the fall moved from 1.75% to 1.46% and 1.42%, and the thick peak from 5.16 V to 5.28 V, because the stage now starts at its full VPD, so that half was left as it was.
 
 The first preload line did not fade. Its conductance was written as a ternary without brackets, and ngspice read the rest of the product as the ternary's last operand, so the preload stayed on and the pa testbench showed 37% drain efficiency. Brackets around the ternary fixed it.
 
