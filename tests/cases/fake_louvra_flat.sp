@@ -12,7 +12,7 @@ BOUT RFOUT VSS V = (v(vpa, vss) < 1.95 ? {amp_1v8} : v(vpa, vss) < 2.25 ? {amp_2
 + * sin(2*pi*915e6*time + 0.3)
 
 * a node that runs away in picoseconds from the chosen point on, so the transient stops there
-BFAIL fail VSS I = v(vpa, vss) > {fail_above} && time > 300n ? 1 + v(fail, vss)*v(fail, vss) : 0
+BFAIL fail VSS I = v(vpa, vss) > {fail_above} && time > 150n ? 1 + v(fail, vss)*v(fail, vss) : 0
 RFAIL fail VSS 1k
 CFAIL fail VSS 1p
 
