@@ -160,7 +160,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: tools layout
-	@mkdir -p build; { $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc; } & \
+	@mkdir -p build; { $(MAKE) --no-print-directory pytest > build/pytest.log 2>&1; echo $$? > build/pytest.rc; } & \
 	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
 	echo "== pytest"; cat build/pytest.log; [ "$$(cat build/pytest.rc)" = 0 ] || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status

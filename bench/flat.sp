@@ -21,13 +21,8 @@ VP1 PSET1 0 {vdd}
 
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
-* The stage draws nothing at the operating point, where the carrier has not started, so a
-* regulating loop would first have to swing PG onto the stage's load. About the stage's DC input
-* resistance at code 11 (154 ohm to 174 ohm over the corners, loop testbench) loads VPD at the
-* operating point and fades out over the first 3 ns while the stage's own current builds up. It
-* carries nothing from then on. rpre=0 leaves it out.
-.param rpre=160 tpre=3n
-BPRE VPD 0 I = ({rpre > 0 ? 1/max(rpre, 1) : 0}) * v(vpd) * max(0, 1 - time/{tpre})
+.param rpre=160
+.include bench/preload.inc
 
 * EN is high from the start, so the enable latch starts set as in the pa testbench
 .nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0

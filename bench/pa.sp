@@ -26,18 +26,14 @@ VP1 PSET1 0 {vdd*pset1}
 
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
-* operating-point preload on VPD, code 11 regulating from 1 V of VRAMP up
-* The stage draws nothing at the operating point, where the carrier has not started, so the loop
-* would first have to swing PG onto the stage's load. About the stage's DC input resistance at
-* code 11 (154 ohm to 174 ohm over the corners, loop testbench) loads VPD there instead, and
-* fades out over the first 3 ns while the stage's current builds up. At lower VRAMP the stage's
-* resistance is lower and the preload slowed the settling, so it is left out there (design
-* notes, "CI time: solver, the flat testbench's start and side-by-side runs").
+* code 11 regulating from 1 V of VRAMP up takes the preload. At lower VRAMP the stage's
+* resistance is lower and the preload slowed the settling (design notes, "CI time: solver, the
+* flat testbench's start and side-by-side runs").
 .param rpre={(pset0 > 0.5) && (pset1 > 0.5) && (vramp > 1) && (1.0714*vramp < vpa - 0.1) ? 160 : 0}
-.param tpre=3n preloaded_time=100n
+.param preloaded_time=100n
 .csparam rpre={rpre}
 .csparam preloaded_time={preloaded_time}
-BPRE VPD 0 I = ({rpre > 0 ? 1/max(rpre, 1) : 0}) * v(vpd) * max(0, 1 - time/{tpre})
+.include bench/preload.inc
 
 * The enable latch is bistable at DC with EN high. EN rises while VCAS is low in use, which
 * sets it, so the operating point starts from the set state.

@@ -406,4 +406,4 @@ The three configurations in signoff/ now run side by side, and the pytest tests 
 
 `.ci/run` on a clean clone with an empty HOME, 8 cores and nothing else running took 33.5 min (2012 s) at commit 50c575e, with KLU, the preloads and the side-by-side runs: 29.8 min of the models configuration's rows and 3.7 min of its planted faults, with the tests and the other two configurations beside them. Two tests failed there, because the flat testbench's stand-in broke its transient at 300 ns, after the shorter run had ended, and the stand-in now breaks at 150 ns. In that run and the next, the operating point of the preloaded runs at ss_cold (flat, and pa at VRAMP 1.5 V) needed ngspice's transient fallback, which signoff notes. Their figures sit among those of the other corners (10.320 dBm to 10.324 dBm over VPA at ss_cold, tracking -0.20% at VRAMP 1.5 V).
 
-signoff starts the runs in the order of the rows, and the whole-circuit ramps and the restart had started last, 22 minutes into the rows. Commit 740dad2 put the rows of the ramps, the restart and the power-up first. Its CI run ended green (signoff/louvra.toml SIGNOFF OPEN with exactly the rows of signoff/pending open, the other two configurations SIGNOFF PASS, 550 tests passed) but took 37.5 min (2248 s): 32.9 min of rows and 4.5 min of faults. The ramps then ran beside the burst's mismatch samples and the model testbench's runs, and the pa testbench's regulated runs were left for the end, so the new order was slower than the old one. The CI time stays open on the pending list.
+signoff starts the runs in the order of the rows, and the whole-circuit ramps and the restart had started last, 22 minutes into the rows. Commit 740dad2 put the rows of the ramps, the restart and the power-up first. Its CI run ended green (signoff/louvra.toml SIGNOFF OPEN with exactly the rows of signoff/pending open, the other two configurations SIGNOFF PASS, 550 tests passed) but took 37.5 min (2248 s): 32.9 min of rows and 4.5 min of faults. The ramps then ran beside the burst's mismatch samples and the model testbench's runs, and the pa testbench's regulated runs were left for the end, so the new order was slower than the old one. The rows are back in their earlier order. The CI time stays open on the pending list.
