@@ -5,8 +5,8 @@ Louvra steady-state power, efficiency and harmonics
 .param vin_peak={sqrt(0.4*pow(10, pin_dbm/10))}
 .param pset0=1 pset1=1
 .param vramp={vdd}
-* time a regulating loop gets to settle from its no-load operating point
-.param regulate_time=280n
+* time a regulating loop gets to settle from its preloaded start
+.param regulate_time=100n
 .csparam regulate_time={regulate_time}
 
 * host supplies
@@ -26,13 +26,16 @@ VP1 PSET1 0 {vdd*pset1}
 
 XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
-* code 11 regulating from 1 V of VRAMP up takes the preload. At lower VRAMP the stage's
-* resistance is lower and the preload slowed the settling (design notes, "CI time: solver, the
-* flat testbench's start and side-by-side runs").
-.param rpre={(pset0 > 0.5) && (pset1 > 0.5) && (vramp > 1) && (1.0714*vramp < vpa - 0.1) ? 160 : 0}
-.param preloaded_time=100n
+* A regulating run takes the preload, sized to the stage's DC input resistance at its code and
+* VPD target. Code 11's was read from the pa testbench at tt after 280 ns of settling (commit
+* e96eca7): 87 ohm at VPD 0.43 V, 132 ohm at 0.85 V and 158 ohm to 164 ohm from 1.6 V up, where
+* 160 ohm is kept. Codes 00, 01 and 10 draw 0.36, 0.80 and 0.94 times its current at VPA 2.4 V.
+* (design notes, "CI time: a preload for every regulated run")
+.param vpd_set={1.0714*vramp}
+.param r11={vpd_set < 0.85 ? 87 + 107*(vpd_set - 0.43) : (vpd_set < 1.6 ? 132 + 37.3*(vpd_set - 0.85) : 160)}
+.param code_share={pset0 > 0.5 ? (pset1 > 0.5 ? 1 : 0.80) : (pset1 > 0.5 ? 0.94 : 0.36)}
+.param rpre={(vramp > 0.05) && (vpd_set < vpa - 0.1) ? r11/code_share : 0}
 .csparam rpre={rpre}
-.csparam preloaded_time={preloaded_time}
 .include bench/preload.inc
 
 * The enable latch is bistable at DC with EN high. EN rises while VCAS is low in use, which
@@ -47,13 +50,16 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 .control
 let period = 1/915e6
 
-* A regulating loop starts from its no-load operating point, so it gets time to settle.
+* A regulating loop starts from its preloaded operating point, so it gets time to settle.
 * At VRAMP 0 it holds VPD near VSS from the start and needs none.
 op
 let regulating = (v(vramp) gt 0.05)*(1.0714*v(vramp) lt v(vpa) - 0.1)
 setplot const
-let settle = (rpre gt 0)*preloaded_time + (rpre le 0)*regulate_time
-let t2 = 120n + op1.regulating*settle
+if op1.regulating > 0 and rpre <= 0
+  echo "pa: the loop regulates but the testbench gave it no preload"
+  quit 1
+end
+let t2 = 120n + op1.regulating*regulate_time
 let t1 = t2 - 16*period
 let t0 = t1 - period
 tran 1p $&t2 $&t0 $&max_step

@@ -407,3 +407,27 @@ The three configurations in signoff/ now run side by side, and the pytest tests 
 `.ci/run` on a clean clone with an empty HOME, 8 cores and nothing else running took 33.5 min (2012 s) at commit 50c575e, with KLU, the preloads and the side-by-side runs: 29.8 min of the models configuration's rows and 3.7 min of its planted faults, with the tests and the other two configurations beside them. Two tests failed there, because the flat testbench's stand-in broke its transient at 300 ns, after the shorter run had ended, and the stand-in now breaks at 150 ns. In that run and the next, the operating point of the preloaded runs at ss_cold (flat, and pa at VRAMP 1.5 V) needed ngspice's transient fallback, which signoff notes. Their figures sit among those of the other corners (10.320 dBm to 10.324 dBm over VPA at ss_cold, tracking -0.20% at VRAMP 1.5 V).
 
 signoff starts the runs in the order of the rows, and the whole-circuit ramps and the restart had started last, 22 minutes into the rows. Commit 740dad2 put the rows of the ramps, the restart and the power-up first. Its CI run ended green (signoff/louvra.toml SIGNOFF OPEN with exactly the rows of signoff/pending open, the other two configurations SIGNOFF PASS, 550 tests passed) but took 37.5 min (2248 s): 32.9 min of rows and 4.5 min of faults. The ramps then ran beside the burst's mismatch samples and the model testbench's runs, and the pa testbench's regulated runs were left for the end, so the new order was slower than the old one. The rows are back in their earlier order. The CI time stays open on the pending list.
+
+## CI time: the loop testbench's operating points
+The loop testbench took 124 s at tt and 131 s to 147 s at the other corners in CI, and it also runs in the crossings configuration and under the planted Miller fault. Nearly all of it was operating points: the same deck with each ac analysis cut to one point still took 90 s. Each of the 60 cases solves three operating points (the op and one for each ac analysis), and every one of them ended in gmin stepping after the direct Newton run had spent the 1000 iterations that `itl1` gives it. With `.options noopiter` ngspice goes to gmin stepping at once. Run with ngspice directly on the deck that signoff wrote for tt, the 60 cases gave the same margins and unity gains to every digit, in 37 s against 124 s. Run through signoff at ss_cold, ff_cold and ss_hot, every case's figures and the closed-loop VPD over VPA matched the CI run of commit e96eca7 to every digit, in about 45 s a corner on a machine running other simulations. The loop testbench keeps `itl1=1000` and gmin 1e-15 and now sets `noopiter`.
+
+## CI time: a preload for every regulated run
+A regulated pa run without a preload settled for 280 ns. At VRAMP 0.4 V and 0.8 V the 160 ohm preload had left VPD further from its settled value, because the stage's DC input resistance there is 87 ohm and 132 ohm at tt, and the loop's unity gain at the foot is about 1 MHz, so an error of a few milliamps takes hundreds of nanoseconds to die away. The preload is now sized to the stage's resistance at the run's code and VPD target: 87 ohm at VPD 0.43 V, 132 ohm at 0.85 V and 160 ohm from 1.6 V up, read from the pa runs of the CI run of commit e96eca7 at tt, and for codes 00, 01 and 10 that resistance over 0.36, 0.80 and 0.94, their currents against code 11's at VPA 2.4 V in the same runs. Every regulated run then settles for 100 ns.
+
+The pa testbench was run with ngspice directly at tt, VPA 1.8 V and code 11, at VRAMP 0.4 V and 0.8 V with 700 ns of settling and no preload, as the settled reference (output power -1.548 dBm and 4.967 dBm, tracking error -0.028% and -0.091%), and with the matched preload and 100 ns (-1.555 dBm and 4.961 dBm, -0.108% and -0.154%). The 280 ns runs of the CI gave -1.558 dBm and 4.964 dBm, -0.127% and -0.123%, so the shorter start is as near the settled figures as the longer one. The same preload fading over 20 ns instead of 3 ns overshot (+0.59% and +0.21%) and was not taken.
+
+Then the pa testbench was run through signoff at tt (`signoff sim signoff/louvra.toml pa --corner tt --samples 0` with every key given) at the seven regulated points that the rows run at tt, against the CI run of commit e96eca7:
+
+| Point | Output power (dBm) | Drain efficiency (%) | Drain peak (V) | Tracking error (%) |
+|---|---|---|---|---|
+| code 11, VPA 1.8 V, VRAMP 0.4 V | -1.555 against -1.558 | 7.935 against 7.924 | 1.224 against 1.224 | -0.102 against -0.127 |
+| code 11, VPA 1.8 V, VRAMP 0.8 V | 4.961 against 4.964 | 26.886 against 26.871 | 2.438 against 2.439 | -0.157 against -0.123 |
+| code 11, VPA 1.8 V, VRAMP 1.5 V | 10.391, unchanged | 60.250, unchanged | 4.625, unchanged | -0.239, unchanged |
+| code 00, VPA 2.4 V, VRAMP at DVDD | 3.327 against 3.336 | 21.170 against 21.179 | 3.149 against 3.152 | -0.035 against -0.036 |
+| code 01, VPA 2.4 V, VRAMP at DVDD | 10.244 against 10.255 | 47.057 against 47.096 | 4.867 against 4.872 | -0.119 against -0.092 |
+| code 10, VPA 2.4 V, VRAMP at DVDD | 11.458 against 11.464 | 53.070 against 53.082 | 5.356 against 5.359 | -0.131 against -0.107 |
+| code 11, VPA 2.4 V, VRAMP at DVDD | 11.930, unchanged | 55.311, unchanged | 5.571, unchanged | -0.141, unchanged |
+
+Each run took 86 s to 94 s with seven running side by side, where the runs without a preload had taken 177 s to 226 s in CI. The model testbench's own run at VRAMP 0.75 V takes the same preload through the pa testbench.
+
+The power_code_stress row ran code 11 at VPA 2.4 V a second time, under its own run name, beside the supply_power row's run of the same point. It is now three rows, codes 00 and 10, code 01, and code 11 with only VPA named, so that signoff runs that point once.
