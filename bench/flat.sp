@@ -32,9 +32,8 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 
 .save v(rfout) v(vpd) v(vpa)
 
-* largest time step, kept at 5 ps for the cycle count's edges (design notes, "Regulated runs
-* shortened")
-.param max_step=5p
+* largest time step, 10 ps, with the cycles read on a 1 ps grid as in the pa testbench
+.param max_step=10p
 .csparam max_step={max_step}
 
 .control
@@ -61,6 +60,7 @@ foreach supply 1.8 2.1 2.4
   tran 1p $&t2 $&t0 $&max_step
   let const.last = time[length(time) - 1]
   if const.last ge t2 - 1p
+    linearize v(rfout) v(vpd) v(vpa)
     let w0 = 2*pi*915e6
     let vc1 = v(rfout)*cos(w0*time)
     let vs1 = v(rfout)*sin(w0*time)

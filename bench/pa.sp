@@ -42,9 +42,9 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 * sets it, so the operating point starts from the set state.
 .nodeset v(xdut.xbias.q)={vdd} v(xdut.xbias.qb)=0
 
-* largest time step, kept at 5 ps for the cycle count's edges (design notes, "Regulated runs
-* shortened")
-.param max_step=5p
+* largest time step, 10 ps, with the cycles read on a 1 ps grid (design notes, "CI time: the
+* pa and flat testbenches at 10 ps")
+.param max_step=10p
 .csparam max_step={max_step}
 
 .control
@@ -67,6 +67,10 @@ if length(time) < 100
   echo "pa: transient did not complete"
   quit 1
 end
+* Edges and integrals are read on a uniform 1 ps grid. On the simulator's own 10 ps points a
+* drive edge near a window end went uncounted.
+set raw_plot = $curplot
+linearize v(rfout) v(vpa) i(vivpa) v(dvdd) i(vidvdd) v(xdut.drain) v(xdut.vcas) v(vpd) v(vramp) v(xdut.drvm) v(rfin)
 
 * Fourier integrals over the 16 cycles
 let w0 = 2*pi*915e6
@@ -144,5 +148,8 @@ let cycle_slips = edges_drv - edges_rf - late
 
 print edges_rf edges_drv pout_dbm drain_eff_pct total_eff_pct supply_mw h2_dbc h3_dbc cycle_slips drain_min_v vcas_ripple_mv vcas_low_ratio
 print vpd_v vramp_v dropout_mv tracking_error_pct
+
+* the simulator's own points again, for the model testbench's gate waveform
+setplot $raw_plot
 .endc
 .end

@@ -431,3 +431,19 @@ Then the pa testbench was run through signoff at tt (`signoff sim signoff/louvra
 Each run took 86 s to 94 s with seven running side by side, where the runs without a preload had taken 177 s to 226 s in CI. The model testbench's own run at VRAMP 0.75 V takes the same preload through the pa testbench.
 
 The power_code_stress row ran code 11 at VPA 2.4 V a second time, under its own run name, beside the supply_power row's run of the same point. It is now three rows, codes 00 and 10, code 01, and code 11 with only VPA named, so that signoff runs that point once.
+
+## CI time: the pa and flat testbenches at 10 ps
+The CI run of commit d7d91aa (loop testbench with `noopiter`, preloads for every regulated run) ended green in 37.6 min (2259 s: 35.3 min of rows, 2.3 min of faults, 550 tests passed). The same runs took longer than in the unfinished run of commit e96eca7 a few hours before, on a machine that ran nothing else: the burst testbench's unchanged mismatch samples took 345 s to 385 s against 246 s to 293 s. The rows' runs added up to 16362 s of one thread, of which the burst took 4614 s, the pa testbench 3592 s, the ramp halves 2148 s, the model testbench 1759 s, the flat testbench 1539 s, the restart 989 s and the power-up 941 s. Alone on the machine the flat testbench took 344 s at tt, three regulated transients at 5 ps.
+
+The pa and flat testbenches had stayed at a 5 ps step because two of the pa testbench's known-answer tests failed at 10 ps: a third harmonic of -40 dBc read -40.11 dBc, and a drive pulse missing in the last counted cycle, with the drive 15 ps ahead of the generator, went uncounted. Both testbenches now interpolate the waveforms they read onto a uniform 1 ps grid (`linearize`) before the edges and integrals are taken, and every pa known-answer test passes at 10 ps. The pa testbench was run through signoff at tt at 10 ps (`signoff sim signoff/louvra.toml pa --corner tt --samples 0` with every key given), against the same points at 5 ps in the CI run of commit d7d91aa:
+
+| Point | Output power (dBm) | Drain efficiency (%) | H2, H3 (dBc) | Drain peak (V) | Tracking error (%) |
+|---|---|---|---|---|---|
+| code 11, VPA 1.8 V, VRAMP at DVDD | 11.157 against 11.162 | 66.66 against 66.70 | -57.48, -50.38 against -57.51, -50.35 | 5.076 against 5.078 | |
+| code 11, VPA 1.8 V, VRAMP 1.5 V | 10.386 against 10.391 | 60.21 against 60.25 | -57.49, -51.83 against -57.61, -51.83 | 4.624 against 4.625 | -0.239 against -0.239 |
+| code 11, VPA 1.8 V, VRAMP 0.4 V | -1.560 against -1.555 | 7.93 against 7.93 | -57.46, -40.92 against -57.38, -40.91 | 1.224 against 1.224 | -0.100 against -0.102 |
+| code 00, VPA 2.4 V, VRAMP at DVDD | 3.325 against 3.327 | 21.18 against 21.17 | -66.72, -43.13 against -66.76, -43.08 | 3.150 against 3.149 | -0.035 against -0.035 |
+
+No cycle was slipped in any run. Each regulated run took 54 s to 64 s with eight running side by side, against 86 s to 94 s at 5 ps with seven. The flat testbench at tt gave a lowest output of 10.386 dBm and a spread of 0.0085 dB in 171 s, against 10.392 dBm, 0.0086 dB and 344 s at 5 ps. The model testbench keeps 5 ps for its own pa runs, because it reads the switch's gate edges (70 ps to 150 ps) from the simulator's points.
+
+signoff starts runs in the order of the rows, locked rows first. In the run of commit d7d91aa the ramp halves and the restart started 24.6 min into the rows, and for their last 5 minutes fewer runs than cores were left. Their rows now come first among the project rows, so that they start once the locked rows' runs have started.
