@@ -53,11 +53,7 @@ def transistor_run(corner, name="pa", vramp=None):
 
     With vramp set, the deck runs at that VRAMP level instead of DVDD.
     """
-    # The gate's edges of 70 ps to 150 ps are read at a 5 ps step, finer than the testbench's own.
-    parameters = {"max_step": 5e-12}
-    if vramp is not None:
-        parameters["vramp"] = vramp
-    deck = blocks.pa_deck(corner, parameters)
+    deck = blocks.pa_deck(corner, None if vramp is None else {"vramp": vramp})
     folder, log = blocks.run(corner, name, deck)
     found = blocks.figures(log)
     missing = [figure for figure in ("pout_dbm", "drain_eff_pct", "drain_max_v", "vpd_v")

@@ -444,6 +444,8 @@ The pa and flat testbenches had stayed at a 5 ps step because two of the pa test
 | code 11, VPA 1.8 V, VRAMP 0.4 V | -1.560 against -1.555 | 7.93 against 7.93 | -57.46, -40.92 against -57.38, -40.91 | 1.224 against 1.224 | -0.100 against -0.102 |
 | code 00, VPA 2.4 V, VRAMP at DVDD | 3.325 against 3.327 | 21.18 against 21.17 | -66.72, -43.13 against -66.76, -43.08 | 3.150 against 3.149 | -0.035 against -0.035 |
 
-No cycle was slipped in any run. Each regulated run took 54 s to 64 s with eight running side by side, against 86 s to 94 s at 5 ps with seven. The flat testbench at tt gave a lowest output of 10.386 dBm and a spread of 0.0085 dB in 171 s, against 10.392 dBm, 0.0086 dB and 344 s at 5 ps. The model testbench keeps 5 ps for its own pa runs, because it reads the switch's gate edges (70 ps to 150 ps) from the simulator's points.
+No cycle was slipped in any run. Each regulated run took 54 s to 64 s with eight running side by side, against 86 s to 94 s at 5 ps with seven. The flat testbench at tt gave a lowest output of 10.386 dBm and a spread of 0.0085 dB in 171 s, against 10.392 dBm, 0.0086 dB and 344 s at 5 ps. The model testbench runs the same pa testbench and reads the switch's gate edges (70 ps to 150 ps) from the simulator's own points, which the pa testbench returns to after its measurements. Run at tt at 10 ps against 5 ps, it gave gate edges of 125.2 ps and 88.6 ps against 124.8 ps and 87.6 ps, a model agreement of 0.69 points against 0.65 (at most 4) and a power error of 0.111 dB against 0.110 dB (at most 0.5), in 193 s against 295 s, so it runs at 10 ps too.
 
 signoff starts runs in the order of the rows, locked rows first. In the run of commit d7d91aa the ramp halves and the restart started 24.6 min into the rows, and for their last 5 minutes fewer runs than cores were left. Their rows now come first among the project rows, so that they start once the locked rows' runs have started.
+
+The CI run of commit 6d7d24c (the pa and flat testbenches at 10 ps, the model's pa runs still at 5 ps, the ramp and restart rows first) ended green in 31.1 min (1866 s: 28.6 min of rows, 2.4 min of faults, 550 tests passed). Layout builds of the input buffer, the predriver and the bias, with their block-alone simulations, ran beside it at nice 19, against nice 10 for signoff's runs. The rows' runs added up to 12799 s of one thread, 26.7 min of the eight cores. The ramp halves and the restart started 10.5 min into the rows and ended by 20.6 min. The flat testbench's four runs then started last, 24.6 min in, and for their last 3.3 min half of the cores were idle, so their rows now follow the restart's. The faults took 144 s, most of it the planted buffer fault's startup runs (49 s at tt, then 94 s at ff_cold), which signoff runs two corners at a time beside the other faults.
