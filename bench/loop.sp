@@ -35,10 +35,8 @@ CVPDREF VPD_DECREF 0 200p
 
 * With no carrier the cell's operating point rests on nanoamp currents, and at the default gmin
 * ngspice can stop short of it and fall back to a transient operating point.
-* Every operating point here, the op's and each ac's own, ended in gmin stepping after the
-* direct Newton run had spent its 1000 iterations, so noopiter goes to gmin stepping at once.
-* Run both ways at tt, the 60 cases gave the same margins and unity gains to every digit in
-* 37 s against 124 s (design notes, "CI time: the loop testbench's operating points").
+* Every operating point here ended in gmin stepping anyway, so noopiter goes there at once
+* (design notes, "CI time: the loop testbench's operating points").
 .options gmin=1e-15 itl1=1000 noopiter
 
 .control

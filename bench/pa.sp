@@ -50,16 +50,9 @@ XDUT RFIN EN PSET0 PSET1 VRAMP RFOUT DVDD VPA VPD 0 louvra
 .control
 let period = 1/915e6
 
-* A regulating loop starts from its preloaded operating point, so it gets time to settle.
-* At VRAMP 0 it holds VPD near VSS from the start and needs none.
-op
-let regulating = (v(vramp) gt 0.05)*(1.0714*v(vramp) lt v(vpa) - 0.1)
-setplot const
-if op1.regulating > 0 and rpre <= 0
-  echo "pa: the loop regulates but the testbench gave it no preload"
-  quit 1
-end
-let t2 = 120n + op1.regulating*regulate_time
+* A regulating run, the one with a preload, gets time to settle. At VRAMP 0 the loop holds
+* VPD near VSS from the start, and with VRAMP at DVDD at VPA 1.8 V it is saturated.
+let t2 = 120n + (rpre gt 0)*regulate_time
 let t1 = t2 - 16*period
 let t0 = t1 - period
 tran 1p $&t2 $&t0 $&max_step

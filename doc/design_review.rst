@@ -110,8 +110,7 @@ design.
      - With a main of 4 units the power codes span under 1 dB, so dead or swapped slices pass.
      - S
      - The main is 1 unit and the slices are 2 and 4, so the low codes are current limited.
-     - pa: power_code_00, power_code_01, power_code_10, power_code_stress,
-       power_code_stress_01, power_code_stress_11
+     - pa: power_code_00, power_code_01, power_code_10, power_code_stress
    * - 3
      - EN rising with no carrier could park the switch on while VCAS rises.
      - S

@@ -430,7 +430,7 @@ Then the pa testbench was run through signoff at tt (`signoff sim signoff/louvra
 
 Each run took 86 s to 94 s with seven running side by side, where the runs without a preload had taken 177 s to 226 s in CI. The model testbench's own run at VRAMP 0.75 V takes the same preload through the pa testbench.
 
-The power_code_stress row ran code 11 at VPA 2.4 V a second time, under its own run name, beside the supply_power row's run of the same point. It is now three rows, codes 00 and 10, code 01, and code 11 with only VPA named, so that signoff runs that point once.
+The power_code_stress row runs code 11 at VPA 2.4 V a second time, under its own run name, beside the supply_power row's run of the same point. Splitting the row in three, so that signoff ran that point once, was tried and undone: at a 10 ps step the second run costs about a minute of one thread, and one row over the four codes reads more plainly than three copies that differ only in their codes.
 
 ## CI time: the pa and flat testbenches at 10 ps
 The CI run of commit d7d91aa (loop testbench with `noopiter`, preloads for every regulated run) ended green in 37.6 min (2259 s: 35.3 min of rows, 2.3 min of faults, 550 tests passed). The same runs took longer than in the unfinished run of commit e96eca7 a few hours before, on a machine that ran nothing else: the burst testbench's unchanged mismatch samples took 345 s to 385 s against 246 s to 293 s. The rows' runs added up to 16362 s of one thread, of which the burst took 4614 s, the pa testbench 3592 s, the ramp halves 2148 s, the model testbench 1759 s, the flat testbench 1539 s, the restart 989 s and the power-up 941 s. Alone on the machine the flat testbench took 344 s at tt, three regulated transients at 5 ps.
