@@ -46,7 +46,7 @@ RFIN --Cc--+--[inv]--+--[skew]--> predriver --> core  choke
 
 ## Results
 
-With VRAMP at DVDD, every locked row of the specification holds at every corner with the power-control loop in place: Louvra delivers 10.81 dBm (ss_hot) or more into 50 ohms at VPA 1.8 V with at least 62.2% drain efficiency counted from VPA, and the Class E model agrees with the transistors within 1.49 points. At VRAMP 1.5 V the output stays within 0.009 dB from VPA 1.8 V to 2.4 V, and VPD tracks 1.07 VRAMP within 0.5% without mismatch. The loop's phase margin is at least 65.7 degrees over every case of its testbench and 67.6 degrees at the crossings of the specification's ranges. Ramped bursts follow VRAMP up and down with no envelope reversal, 1.8% to 2.0% of the envelope left after a 1 us fall, and a VPA step moves VPD 17.6 mV or less. Seven project rows are open and listed in signoff/pending with their attempts: the gate drive's current (41 uA against 60 uA), the ramp's start at VPA 1.8 V and the pass gate's settling there, the tracking under mismatch at VRAMP 0.4 V, the VPA current at the end of a carrier gap, and VPD's recovery from that gap. These figures come from `.ci/run` on a clean clone of commit 6254e4f, which took 25.9 minutes on 8 cores and in which signoff/louvra.toml ended SIGNOFF OPEN with exactly those rows open and the other two configurations ended SIGNOFF PASS. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.
+With VRAMP at DVDD, every locked row of the specification holds at every corner with the power-control loop in place: Louvra delivers 10.81 dBm (ss_hot) or more into 50 ohms at VPA 1.8 V with at least 62.2% drain efficiency counted from VPA, and the Class E model agrees with the transistors within 1.49 points. At VRAMP 1.5 V the output stays within 0.009 dB from VPA 1.8 V to 2.4 V, and VPD tracks 1.07 VRAMP within 0.5% without mismatch. The loop's phase margin is at least 65.7 degrees over every case of its testbench and 67.6 degrees at the crossings of the specification's ranges. Ramped bursts follow VRAMP up and down with no envelope reversal, 1.8% to 2.0% of the envelope left after a 1 us fall, and a VPA step moves VPD 17.6 mV or less. Seven project rows are open and listed in signoff/pending with their attempts: the gate drive's current (41 uA against 60 uA), the ramp's start at VPA 1.8 V and the pass gate's settling there, the tracking under mismatch at VRAMP 0.4 V, the VPA current at the end of a carrier gap, and VPD's recovery from that gap. These figures come from `.ci/run` on a clean clone of commit 9a5474e, which took 23.7 minutes on 8 cores and in which signoff/louvra.toml ended SIGNOFF OPEN with exactly those rows open and the other two configurations ended SIGNOFF PASS. The datasheet (doc/datasheet.md) holds the full results table, which scripts/results_table.py generates from a `signoff run`, and the plots, each naming the run that made it.
 
 ## Use
 

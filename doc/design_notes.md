@@ -451,3 +451,5 @@ signoff starts runs in the order of the rows, locked rows first. In the run of c
 The CI run of commit 6d7d24c (the pa and flat testbenches at 10 ps, the model's pa runs still at 5 ps, the ramp and restart rows first) ended green in 31.1 min (1866 s: 28.6 min of rows, 2.4 min of faults, 550 tests passed). Layout builds of the input buffer, the predriver and the bias, with their block-alone simulations, ran beside it at nice 19, against nice 10 for signoff's runs. The rows' runs added up to 12799 s of one thread, 26.7 min of the eight cores. The ramp halves and the restart started 10.5 min into the rows and ended by 20.6 min. The flat testbench's four runs then started last, 24.6 min in, and for their last 3.3 min half of the cores were idle, so their rows now follow the restart's. The faults took 144 s, most of it the planted buffer fault's startup runs (49 s at tt, then 94 s at ff_cold), which signoff runs two corners at a time beside the other faults.
 
 The CI run of commit 6254e4f (the model testbench's pa runs at 10 ps as well, the flat testbench's rows after the restart's) ended green in 25.9 min (1552 s: 23.8 min of rows, 2.0 min of faults, 550 tests passed), with the input buffer's layout build and its block-alone mismatch runs beside it at nice 19 for its first 25 minutes. signoff/louvra.toml ended SIGNOFF OPEN with exactly the seven rows of signoff/pending open, and the other two configurations ended SIGNOFF PASS. The rows' runs added up to 11327 s of one thread (burst 3785 s, pa 1757 s, model 1094 s, ramp_rise 1005 s, restart 947 s, ramp_fall 810 s, flat 730 s, power-up 603 s). The three longest runs were the ramp_rise half at tt (510 s) and at ss_hot (495 s) and the ramp_fall half at tt (422 s). The CI time is met, and it left the pending list.
+
+Commit 9a5474e made the pa testbench's settling follow its preload alone, instead of a second test of the same condition on an operating point, and put power_code_stress back in one row. Its pa runs at tt (VRAMP 0, 0.4 V and DVDD, VPA 1.8 V and 2.4 V), at ss_cold (VRAMP 1.5 V) and at ff_cold (VRAMP 0.8 V) printed the same figures to every digit as the CI run of commit f97ba69. Its CI run on a clean clone, with nothing else running, ended green in 23.7 min (1419 s: 21.6 min of rows, 2.0 min of faults, 550 tests passed), with exactly the seven rows of signoff/pending open in signoff/louvra.toml and SIGNOFF PASS in the other two configurations. The rows' runs added up to 10282 s of one thread, and the three longest were the ramp_rise half at tt (497 s) and at ss_hot (493 s) and the ramp_fall half at tt (395 s).
