@@ -169,8 +169,8 @@ design notes.
        rises.
      - M
      - The dip is confirmed (0.920 to 0.929 DVDD) and already handled, since the switch is
-       sized at that VCAS. The ramp is 414 ns at tt and 524 ns at ss_hot. It is now stated in
-       the datasheet with what sets it, and the output is within 1 dB after 159 ns and 267 ns.
+       sized at that VCAS. The ramp is 414 ns at tt and 524 ns at ss_hot, and the datasheet
+       states it with what sets it. With the loop in place the output follows VPD instead.
      - pa prints vcas_low_ratio; ramp run recorded in the design notes, not in CI
    * - 4
      - A disabled slice's thick device conducts in reverse when the drain dips below its MID,

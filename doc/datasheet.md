@@ -36,7 +36,7 @@ The waveforms below show the stage above fmax. When DRVM falls and the switch cl
 
 A Class E stage is a resistor to its supply, so its output power goes as the square of the supply. Fed straight from the cell, Louvra gave 13.8 dBm at VPA 2.4 V against 11.4 dBm at 1.8 V (tt), spent that surplus from the battery, and started and stopped every burst with a step of full power. The power-control loop (louvra_pctl) is a low-dropout regulator from VPA to the stage's own supply VPD. The choke's cold end and the VPD decoupling sit on the VPD pin.
 
-The error amplifier runs from DVDD and compares VPD/3 with VRAMP/2.8, so VPD = 1.07 VRAMP while the loop regulates. The gain is a little above one so that VRAMP at DVDD asks for more than VPA can give at 1.8 V at every corner. The loop then saturates, the pass device is fully on, and the stage runs from VPA less the pass device's dropout, as it did without the loop. VPD can never exceed 1.07 DVDD (2.02 V at ff_cold), so a fresh cell no longer raises the drain peaks. Both dividers are built from one 30 kohm res_high_po unit (10 over 5 units for VPD, 9 over 5 for VRAMP), each with MIM across both legs in the inverse ratio, so that the taps stay flat in frequency.
+The error amplifier runs from DVDD and compares VPD/3 with VRAMP/2.8, so VPD = 1.07 VRAMP while the loop regulates. The gain is a little above one so that VRAMP at DVDD asks for more than VPA can give at 1.8 V at every corner. The loop then saturates, the pass device is fully on, and the stage runs from VPA less the pass device's dropout, as it did without the loop. In steady transmission VPD does not exceed 1.07 DVDD (2.02 V at ff_cold), so a fresh cell no longer raises the drain peaks. A short EN low pulse at full power can leave VPD above that level while the stage restarts. Both dividers are built from one 30 kohm res_high_po unit (10 over 5 units for VPD, 9 over 5 for VRAMP), each with MIM across both legs in the inverse ratio, so that the taps stay flat in frequency.
 
 The pass device is a 3.7 mm pfet_g5v0d10v5 at L 0.5 um with its gate (PG) driven from the VPA domain by thick devices. A beta-multiplier reference with a start-up circuit, switched by EN, biases the amplifier and settles within 100 ns of EN rising or of DVDD reaching its range. The amplifier's first stage has a gain of about 10 into resistor loads and a large low-Vt input pair, so that its offset stays near 1 mV. Its second stage is a balanced pair whose tail follows a replica of the pass device, with a floor of about 1 nA, so the loop's bandwidth follows the stage's current. A 9.6 pF Miller capacitor behind 1.6 kohm from VPD to PG splits the gate and VPD poles. For large errors a rectified boost on the first stage's outputs adds gate current that grows with the error beyond about 10 mV, so that ramps and load steps do not wait on the small-signal current.
 
@@ -145,7 +145,7 @@ PSET1 and PSET0 may change at any time, also while the PA transmits, and need no
 
 ### Shutdown
 
-EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. The loop ignores EN low pulses shorter than about 8 ns, so a glitch on EN does not drop VPD under load. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. EN low also turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws under the 1 uA that the burst testbench holds it to once the discharge has died away (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open, and at VPA 2.4 V with VRAMP at DVDD VPA draws 6.2 uA (tt) to 18.0 uA (ss_hot) at the end of a 500 ns gap, mostly the loop holding VPD (see the loop's limits above).
+EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. The loop's level shifter ignores EN low pulses shorter than about 8 ns, but ENI follows EN down at once and the switch clamps the drain, so even a short EN low pulse at full power pulls VPD down and stops the output until VCAS has recovered. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. EN low also turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws under the 1 uA that the burst testbench holds it to once the discharge has died away (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open, and at VPA 2.4 V with VRAMP at DVDD VPA draws 6.2 uA (tt) to 18.0 uA (ss_hot) at the end of a 500 ns gap, mostly the loop holding VPD (see the loop's limits above).
 
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up testbench holds both drains within their limits at every corner.
 
@@ -160,7 +160,7 @@ ENI follows EN up within half a nanosecond and the switch starts at once, but VC
 | ss_cold | 108 ns | 300 ns | 506 ns |
 | ff_cold | 69 ns | 190 ns | 319 ns |
 
-The slow corners are slow because their resistors and MIM are both at the high end. The output power follows VCAS, and comes within 1 dB of its final value after about 2 tau. With the carrier present at VPA 2.4 V, RFOUT is within 1 dB after 159 ns and within 0.2 dB after 242 ns at tt, and after 267 ns and 399 ns at ss_hot. A burst should therefore start its data about 400 ns after EN rises, or 300 ns if 1 dB of power ramp is acceptable.
+The slow corners are slow because their resistors and MIM are both at the high end. With VRAMP already high when EN rises, the output follows VPD rather than VCAS, so data should start only once VPD has settled, 390 ns to 640 ns after EN (see Output power and bursts).
 
 ## Network
 
