@@ -145,7 +145,7 @@ PSET1 and PSET0 may change at any time, also while the PA transmits, and need no
 
 ### Shutdown
 
-EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. The loop's level shifter ignores EN low pulses shorter than about 8 ns, but ENI follows EN down at once and the switch clamps the drain, so even a short EN low pulse at full power pulls VPD down and stops the output until VCAS has recovered. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. EN low also turns the thin devices on at once, which clamps the drain, and discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws under the 1 uA that the burst testbench holds it to once the discharge has died away (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open, and at VPA 2.4 V with VRAMP at DVDD VPA draws 6.2 uA (tt) to 18.0 uA (ss_hot) at the end of a 500 ns gap, mostly the loop holding VPD (see the loop's limits above).
+EN low turns the pass device off and then discharges VPD through a thick NMOS, so 1 nF falls from 2 V to 50 mV in about 450 ns to 670 ns. The loop's level shifter ignores EN low pulses shorter than about 8 ns, but ENI follows EN down at once and the switch clamps the drain, so even a short EN low pulse at full power pulls VPD down and stops the output until VCAS has recovered. With DVDD absent and VPA present, the loop holds the same state and VPD stays at VSS. The clamp comes from the thin devices, which ENI low turns on, and EN low also discharges VCAS through about 2 mA. The thick devices then throttle the choke and tank current to zero over some 10 ns. With EN low and the carrier still present, VPA draws under the 1 uA that the burst testbench holds it to once the discharge has died away (see Results). ENI, the enable that the predriver and the switch follow, rises again only after VCAS has fallen below about 0.55 V since EN last fell, so a short EN low pulse cannot open the switch on a large choke current. With EN high and no carrier, the switch rests open, and at VPA 2.4 V with VRAMP at DVDD VPA draws 6.2 uA (tt) to 18.0 uA (ss_hot) at the end of a 500 ns gap, mostly the loop holding VPD (see the loop's limits above).
 
 EN may also be tied to DVDD while DVDD ramps. The buffer output is then high for about 18 ns at tt, but VCAS is still low, and the power-up testbench holds both drains within their limits at every corner.
 
